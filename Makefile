@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, simulation and test targets of odedrive
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+TEMP   ?= 27
+VDD    ?= 1.8
+
+CELLS    := ota comparator carrier cm_servo bias driver bridge decap sampler
+BUILD    := build
+CONFIG   := signoff/odedrive.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+COSIM    := $(BUILD)/rtl/duty_counter_cosim.so
+
+# the configuration's corner that carries each process
+SIM_CORNER_tt := tt
+SIM_CORNER_ss := ss_hot
+SIM_CORNER_ff := ff_hot
+SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff))
+
+OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
+
+.PHONY: all netlists cosim sim ota test clean
+.SECONDEXPANSION:
+
+all: netlists cosim
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Duty counter for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+# vlnggen names its output after the first source and exits 0 on errors,
+# so it runs in a folder of its own and the move is what fails
+$(COSIM): rtl/duty_counter_cosim.sv rtl/duty_counter.sv
+	rm -rf $(@D)/cosim $@ && mkdir -p $(@D)/cosim
+	cd $(@D)/cosim && ngspice vlnggen -- --top-module duty_counter_cosim $(abspath $^) > vlnggen.log 2>&1
+	mv $(@D)/cosim/.so $@
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim $(CONFIG) transfer duty_code --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+
+ota: netlists
+	signoff sim $(CONFIG) $(OTA_BENCHES) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
