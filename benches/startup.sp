@@ -27,10 +27,12 @@ let i_bias = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 let v_load = v(loadp) - v(loadn)
 wrdata reference.txt v_source i_bias v_load
 
-* ramp from an unpowered bench
+* ramp from an unpowered bench; reset drops the device saves, so they are
+* given again
 alterparam state=0
 alterparam vstart=0
 reset
+save v(vsrc) v(loadp) v(loadn) @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 tran 10n 150u
 let v_source = v(vsrc)
 let i_bias = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]

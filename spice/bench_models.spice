@@ -31,9 +31,10 @@ VMPVSS PVSS   pvss_m  0
 * Audio input
 * ----------------------------------------------------------------------------
 
-* differential source, 100 ohm a side, at a 0.6 V common mode
+* differential source, 100 ohm a side, at a 0.6 V common mode; VSP is the
+* noise bench's input
 .subckt input_source INP INN vin=0 vcm=0.6
-VSP    inp_s  0 {vcm + vin/2}
+VSP    inp_s  0 {vcm + vin/2} ac 1
 RSP    inp_s  INP 100
 VSN    inn_s  0 {vcm - vin/2}
 RSN    inn_s  INN 100
