@@ -25,6 +25,13 @@ let v_load = v(loadp) - v(loadn)
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt p_supply il_p il_n vc_p vc_n v_load
+
+* worst dip of the analog rail below its mean at the pins
+let rail = v(vdd) - v(vss)
+meas tran rail_mean avg rail from=53.3333u to=80u
+meas tran rail_min min rail from=53.3333u to=80u
+let vdd_droop_mv = 1000 * (rail_mean - rail_min)
+echo "vdd_droop_mv = $&vdd_droop_mv"
 rusage time
 .endc
 .end

@@ -2,7 +2,8 @@ Design failures and their fixes
 ===============================
 
 Each entry gives what was seen, its cause and the fix. Figures are schematic
-runs of ``signoff sim`` unless stated.
+runs of ``signoff sim`` at tt unless stated; runs marked plain are ngspice
+runs of a scratch deck with the same models.
 
 OTA
 ---
@@ -48,3 +49,91 @@ Open-loop gain read at its unity crossing
    unity crossing read 113 MHz. Fix: ``ota_ac`` gives the GBW as |A| f at
    100 kHz, where A falls at 20 dB/decade with -90 deg; the loop's own
    crossover and margin are ``ota_loop``'s.
+
+Output stage
+------------
+
+Short dead time at the falling input edge
+   With 0.42/1 weak devices in the gate-sense inverters, the gap from GP
+   reaching PVDD - 0.35 V to GN reaching 0.35 V was 0.27 ns at tt (plain run,
+   driver and bridge into the filter). Cause: both sense inverters tripped
+   near mid-rail. Fix: 0.42/4 weak devices, so the GN sense trips near 0.3 V
+   and the GP sense near PVDD - 0.3 V; the gaps are now 1.1 and 3.1 ns at tt,
+   0.8 and 1.6 ns at ff_hot, 1.7 and 4.5 ns at ss_hot.
+
+PVDD ringing for 100 ns after each bridge edge
+   PVDD - PVSS rang by +-0.2 V at about 250 MHz for 100 ns after every edge,
+   and the ringing put double crossings on the bridge nodes that the duty
+   measurement counted as 0.7 ns periods. Cause: the kit's MOS model has no
+   channel resistance in series with the gate capacitance, so the 200 pF MOS
+   decoupling was an ideal capacitor on the 2 nH pin loop. Fix: a damping
+   branch of 600 pF in series with a 2.9 ohm res_high_po across PVDD, which
+   ends the ringing within 10 ns (plain run, +-0.07 V peak). The duty step at
+   full scale fell from 0.73% to 0.52%.
+
+Bench
+-----
+
+Amperes through the bond wires at the operating point
+   With the bridge node forced by .ic to its average, the operating point ran
+   amperes from the bridge through the 1 nH pins into the forcing, and the
+   release at t = 0 kicked the bridge nodes to 30 V. Cause: a plain inductor is
+   a short in the operating point. Fix: the filter inductor is written as a
+   flux integrator, whose current is set by .ic of its flux node, and the
+   bridge node is left free.
+
+Servo driven the wrong way for the first periods
+   CTR fell by 8 mV in the first 16 us of a full-scale run while the bridge
+   common mode was high (plain run). Cause: the servo's sense node started at
+   the operating point's bridge level, 0 V at the carrier peak. Fix: the
+   written state sets the sense node to VDD/2 as well as the integrator.
+
+Measures lost after reset
+   ``transfer`` printed no gain: the first run's ``meas`` vector was gone
+   after ``reset``. Fix: the value is kept in a variable with ``set``.
+
+Start-up bias current read as a constant
+   The ramp run's bias current was 2.0 uA from t = 0. Cause: ``reset`` drops
+   the device saves, so ``@m...[id]`` returned the device's final value. Fix:
+   the save is given again after ``reset``.
+
+Duty counter and sampler
+------------------------
+
+Sampler trip point far below VDD/2
+   The first sampler (pfet_01v8 4.2/0.5, nfet 1.5/0.5) tripped at 0.73 V at
+   tt and about 0.18 V low at ss_cold. Cause: the standard pfet's threshold
+   sits far above the nfet's, and no width ratio fixed ss_cold. Fix:
+   pfet_01v8_lvt 1.8/0.5 with nfet_01v8 1.5/0.5; the worst error is 24 mV at
+   ss_hot.
+
+Co-simulation library built under a hidden name
+   ``ngspice vlnggen`` names its output after the first source, so .sv sources
+   give a hidden ``.so``, and it exits 0 on errors. Fix: the build runs in a
+   folder of its own and moves the library, and the move fails the build.
+
+Bias, carrier and servo
+-----------------------
+
+Bias core held at 0.2 uA at ss_cold
+   The start-up device joined PG to NG, and at ss_cold PG sits below NG, so
+   it held the core near zero. Fix: the start-up device pulls PG to VSS.
+
+Long pfet with no model
+   A 0.42/40 pfet gave "could not find a valid modelname": no bin goes above
+   L = 8 um. Fix: four 0.42/8 devices in series.
+
+Servo slew of 0.15 mV/us
+   The first servo transconductor had about +-50 mV of linear range and
+   needed more than 600 us to absorb the carrier mismatch. Fix: a
+   degenerated pair with one nfet tail and degeneration in each leg (two tails
+   gave 0.41% of VDD offset sigma from tail mismatch).
+
+Servo output mirrors at nanoamperes
+   Unequal drain voltages gave 1.8 to 3.3 mV of systematic servo offset at
+   ss_cold and ff_hot. Fix: cascoded outputs with a wide-swing nfet mirror,
+   now 0.05 to 0.11 mV.
+
+Carrier mismatch read from mid-ramp slopes
+   Mismatch taken from the slopes read 0.01%, because the Rcen current evens
+   out the slopes. Fix: it is taken from the mean of TRI less CTR.

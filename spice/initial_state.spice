@@ -6,8 +6,9 @@
 * their low phase and each inductor carries its average current. The filter
 * capacitors sit at their DC values, so the common mode, which rings at
 * 28 kHz with a Q near 35, starts still. With state = 0 every value is zero,
-* which is a power-up from an unpowered bench. The servo's integrator node
-* (xsrv.int) is named here because CTR follows it.
+* which is a power-up from an unpowered bench. The servo's integrator
+* (xsrv.int), which CTR follows, and its sense node (xsrv.sense), which holds
+* the bridge common mode, are named here.
 
 .param state=1
 .param vcm_start={state * vsupply / 2}
@@ -18,4 +19,4 @@
 .ic v(xdut.vop)={vcm_start + state * 0.25 * vin}  v(xdut.von)={vcm_start - state * 0.25 * vin}
 .ic v(xdut.vgp)={state * (0.45 + vsupply / 8)}  v(xdut.vgn)={state * (0.45 + vsupply / 8)}
 .ic v(xdut.tri)={vcm_start + state * vsupply / 12}  v(xdut.ctr)={vcm_start}
-.ic v(xdut.xsrv.int)={vcm_start}
+.ic v(xdut.xsrv.int)={vcm_start}  v(xdut.xsrv.sense)={vcm_start}

@@ -1,0 +1,160 @@
+Design review findings
+======================
+
+The plan was reviewed before design work, and a second review of the plan
+added three cases. The table below keeps each failing case, its severity,
+the fix taken and the test or run that covers it. The column "now" says
+whether that test runs in this release (schematic, typical corner unless
+named) or waits for the corner and layout work.
+
+1. First review
+---------------
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - DR1
+     - INP's Rin and OUTP's Rf on one node give a gain of -3.
+     - high
+     - Each side integrates its input with the opposite bridge node, and VOP
+       to OUTP is non-inverting.
+     - ``transfer`` prints the signed gain; ``gain`` row at tt.
+     - yes
+   * - DR2
+     - Drivers on VDD bounce the analog rail and the undamped pin inductance
+       rings, so comparators re-trigger and runs crawl.
+     - high
+     - Tapered driver stages on PVDD and PVSS; ``decap`` with 200 pF on PVDD,
+       a 600 pF damped branch and 50 pF on VDD.
+     - ``quiescent`` prints the worst VDD dip at zero input; ``startup`` run
+       time; ``duty_code`` rows.
+     - tt only
+   * - DR3
+     - Rcen returned triangle current to VCM, which the CMFB copied onto the
+       OTA outputs; the V-to-I lacked headroom at VDD/2.
+     - high
+     - VCM is gate-loaded only, Rcen returns to CTR, and the V-to-I uses the
+       VDD/4 tap of its own divider with a pfet_01v8_lvt input.
+     - ``carrier_loop``, ``pwm_loop_stability`` at every corner.
+     - yes
+   * - DR4
+     - BD leaves the common-mode duty open loop, so carrier mismatch drops
+       pulses at full scale.
+     - high
+     - ``cm_servo`` drives CTR from the bridge common mode.
+     - ``full_scale`` prints its duty step; ``carrier_servo_stability``.
+     - yes
+   * - DR5
+     - An nfet_01v8 pair is in triode at the ss_cold full-scale crossing.
+     - high
+     - nfet_01v8_lvt pair in weak inversion, 20 ns at 0.19 mV/ns.
+     - ``comparator_delay`` (8.6 to 10.7 ns at tt, ss_cold, ff_hot);
+       ``full_scale`` rows.
+     - yes
+   * - DR6
+     - A 57.6 MHz counter clock samples the same phases every period; counting
+       samp high gives 1 - duty.
+     - high
+     - TCLK is tsw x 16/2049 derived in the deck; sampler trip within 0.1 V of
+       VDD/2; the counter counts clocks with samp low.
+     - ``duty_code`` rows at 0 and 0.1 V; frame decoder tests with a known
+       frame; ``counter_check``.
+     - yes
+   * - DR7
+     - The filter's common mode rings for 0.4 ms, so a short supply average
+       reads anywhere from 84% to 99%.
+     - high
+     - Runs start from a written state; supply power subtracts the change of
+       stored filter energy.
+     - ``quiescent`` and ``efficiency`` print the correction; energy-balance
+       tests.
+     - yes
+   * - DR8
+     - The OTA margin was budgeted at exactly 60 deg and falls to 54 deg at
+       ff_hot.
+     - high
+     - 68 deg budget at tt with comparator loads, CMFB 55 deg, carrier and
+       servo loops 68 deg.
+     - ``ota_loop`` and ``carrier_loop`` at four corners.
+     - yes
+   * - DR9
+     - A 1.4 mV OTA offset sigma fails the 20-seed offset row one time in
+       seven.
+     - medium
+     - Pair 691 um2 each, folding devices 240 um2 or more, Rin and Rf 1 um
+       wide.
+     - ``offset`` row; ``ota_offset`` in ``make ota``.
+     - yes
+   * - DR10
+     - The OTA input range of 0.55 to 0.80 V cannot be met at ss_cold.
+     - medium
+     - Range restated to 0.61 to 0.69 V at ss_cold and 1.57 V; pair at 0.08
+       uA/sq.
+     - ``ota_cm`` at ss_cold and 1.57 V.
+     - yes
+   * - DR11
+     - About 60 whole-loop runs fill the 30-minute CI aim.
+     - medium
+     - DC runs of 36 periods, TCLK only around the window, run time printed
+       by every bench.
+     - Each bench's ``rusage`` line; CI time in the README.
+     - yes
+   * - DR12
+     - The loss table left out body-diode conduction in the dead time.
+     - low
+     - Added to the budget.
+     - ``efficiency`` at every corner.
+     - yes
+
+2. Second review
+----------------
+
+The second review worked three cases through the plan. Each was checked
+against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - DR13
+     - A Gm-C servo output on CTR must sink the carrier's source and sink
+       mismatch through Rcen, which costs about 0.4 V of bridge common mode.
+     - high
+     - The servo's integrator capacitor is buffered onto CTR by a unity-gain
+       stage that carries that current.
+     - ``servo_hold``: bridge common mode at ss_cold with the source 3% above
+       the sink, on the whole output path.
+     - yes
+   * - DR14
+     - A bias or driver that never starts passes both start-up rows, because a
+       flat waveform is within 5% of its own final value.
+     - high
+     - ``startup`` takes its final values from a run started in the running
+       state at the same corner and fails unless the ramp run ends within 5%
+       (bias) and 1% (load) of them.
+     - ``bias_startup`` and ``driver_startup`` rows; settling tests with a
+       dead block.
+     - yes
+   * - DR15
+     - No configuration of kind analog gates the OTA layout on DRC and LVS.
+     - high
+     - A configuration of kind analog for the drawn OTA, run by CI with every
+       configuration in signoff/.
+     - Not built yet: the OTA is not drawn in this release. It is listed in
+       signoff/pending.
+     - no
