@@ -20,7 +20,7 @@ T {4 uA for both comparators, two MN1 fingers} 400 130 0 0 0.15 0.15 {}
 T {2 uA, one MN1} 700 130 0 0 0.15 0.15 {}
 T {2 uA, one MN1} 1000 130 0 0 0.15 0.15 {}
 T {VCM divider, gate loads only} 1300 -520 0 0 0.3 0.3 {}
-T {0.35/500: 0.49 Mohm each, 1.85 uA at 1.8 V, 0.27% sigma each} 1380 -410 0 0 0.15 0.15 {}
+T {1/1800: 0.58 Mohm each, 1.55 uA at 1.8 V (1.9 uA ff_hot); 0.05% sigma each, so VCM adds 0.017% of VDD to the servo offset} 1380 -410 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -240 -480 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -240 -450 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -240 -420 0 0 {name=p3 lab=VCM}
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 960 170 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 140 0 0 {name=l58 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 960 140 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1340 -400 0 0 {name=RV1
-W=0.35
-L=500
+W=1
+L=1800
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 1340 -430 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1340 -370 0 1 {name=l61 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1340 -300 0 0 {name=RV2
-W=0.35
-L=500
+W=1
+L=1800
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -207,7 +207,7 @@ nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 -570 0 1 {name=l60 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1360 -570 0 1 {name=l60 sig_type=std_logic lab=PD1}
 C {devices/lab_pin.sym} 1360 -630 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l62 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1360 -600 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -218,7 +218,7 @@ nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1660 -570 0 1 {name=l64 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 1660 -570 0 1 {name=l64 sig_type=std_logic lab=PS1}
 C {devices/lab_pin.sym} 1660 -630 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l66 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1660 -600 0 1 {name=l67 sig_type=std_logic lab=VDD}
@@ -229,7 +229,7 @@ nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1960 -570 0 1 {name=l68 sig_type=std_logic lab=NK}
+C {devices/lab_pin.sym} 1960 -570 0 1 {name=l68 sig_type=std_logic lab=PK1}
 C {devices/lab_pin.sym} 1960 -630 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -600 0 0 {name=l70 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1960 -600 0 1 {name=l71 sig_type=std_logic lab=VDD}
@@ -240,7 +240,7 @@ nf=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1960 -230 0 1 {name=l72 sig_type=std_logic lab=NK}
+C {devices/lab_pin.sym} 1960 -230 0 1 {name=l72 sig_type=std_logic lab=NK1}
 C {devices/lab_pin.sym} 1960 -170 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l74 sig_type=std_logic lab=NK}
 C {devices/lab_pin.sym} 1960 -200 0 1 {name=l75 sig_type=std_logic lab=VSS}
@@ -251,13 +251,13 @@ nf=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2260 -230 0 1 {name=l76 sig_type=std_logic lab=SNK}
+C {devices/lab_pin.sym} 2260 -230 0 1 {name=l76 sig_type=std_logic lab=NS1}
 C {devices/lab_pin.sym} 2260 -170 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l78 sig_type=std_logic lab=NK}
 C {devices/lab_pin.sym} 2260 -200 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 80 0 0 {name=MSP
 L=0.15
-W=1
+W=0.5
 nf=1
 model=pfet_01v8
 spiceprefix=X
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 1620 80 0 0 {name=l82 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1660 80 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 80 0 0 {name=MSPD
 L=0.15
-W=1
+W=0.5
 nf=1
 model=pfet_01v8
 spiceprefix=X
@@ -378,3 +378,142 @@ mult=1}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l121 sig_type=std_logic lab=CEN5}
 C {devices/lab_pin.sym} 1140 230 0 1 {name=l122 sig_type=std_logic lab=CTR}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -470 0 0 {name=MPDC
+L=2
+W=8
+nf=4
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 -440 0 1 {name=l201 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1360 -500 0 1 {name=l202 sig_type=std_logic lab=PD1}
+C {devices/lab_pin.sym} 1320 -470 0 0 {name=l203 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1360 -470 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -470 0 0 {name=MPSC
+L=2
+W=8
+nf=4
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 -440 0 1 {name=l205 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 1660 -500 0 1 {name=l206 sig_type=std_logic lab=PS1}
+C {devices/lab_pin.sym} 1620 -470 0 0 {name=l207 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1660 -470 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -470 0 0 {name=MPKC
+L=2
+W=8
+nf=4
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -440 0 1 {name=l209 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 1960 -500 0 1 {name=l210 sig_type=std_logic lab=PK1}
+C {devices/lab_pin.sym} 1920 -470 0 0 {name=l211 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1960 -470 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2100 -420 0 0 {name=RBN
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 -450 0 1 {name=l213 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 2100 -390 0 1 {name=l214 sig_type=std_logic lab=NK}
+C {devices/lab_pin.sym} 2080 -420 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 -330 0 0 {name=MNKC
+L=2
+W=4
+nf=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -360 0 1 {name=l216 sig_type=std_logic lab=NK}
+C {devices/lab_pin.sym} 1960 -300 0 1 {name=l217 sig_type=std_logic lab=NK1}
+C {devices/lab_pin.sym} 1920 -330 0 0 {name=l218 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 1960 -330 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -330 0 0 {name=MNSC
+L=2
+W=4
+nf=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 -360 0 1 {name=l220 sig_type=std_logic lab=SNK}
+C {devices/lab_pin.sym} 2260 -300 0 1 {name=l221 sig_type=std_logic lab=NS1}
+C {devices/lab_pin.sym} 2220 -330 0 0 {name=l222 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 2260 -330 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2500 -600 0 0 {name=RB1
+W=0.35
+L=342
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2500 -630 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2500 -570 0 1 {name=l225 sig_type=std_logic lab=PB1}
+C {devices/lab_pin.sym} 2480 -600 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 -600 0 0 {name=RB2
+W=0.35
+L=342
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 -630 0 1 {name=l227 sig_type=std_logic lab=PB1}
+C {devices/lab_pin.sym} 2600 -570 0 1 {name=l228 sig_type=std_logic lab=PB2}
+C {devices/lab_pin.sym} 2580 -600 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2700 -600 0 0 {name=RB3
+W=0.35
+L=342
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2700 -630 0 1 {name=l230 sig_type=std_logic lab=PB2}
+C {devices/lab_pin.sym} 2700 -570 0 1 {name=l231 sig_type=std_logic lab=PB3}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 -600 0 0 {name=RB4
+W=0.35
+L=342
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2800 -630 0 1 {name=l233 sig_type=std_logic lab=PB3}
+C {devices/lab_pin.sym} 2800 -570 0 1 {name=l234 sig_type=std_logic lab=PB4}
+C {devices/lab_pin.sym} 2780 -600 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2900 -600 0 0 {name=RB5
+W=0.35
+L=342
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -630 0 1 {name=l236 sig_type=std_logic lab=PB4}
+C {devices/lab_pin.sym} 2900 -570 0 1 {name=l237 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2880 -600 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -430 0 0 {name=MPCB
+L=2
+W=2
+nf=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2560 -400 0 1 {name=l239 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2560 -460 0 1 {name=l240 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2520 -430 0 0 {name=l241 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2560 -430 0 1 {name=l242 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 -270 0 0 {name=MLB
+L=4
+W=2
+nf=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2560 -300 0 1 {name=l243 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2560 -240 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 -270 0 0 {name=l245 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 2560 -270 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {cascodes LVT 8/2 in 2 um fingers: all three copies see one drain voltage, for the 1 mV centre budget} 1300 -690 0 0 0.15 0.15 {}
+T {Rbn 0.35/200: NK1 near 0.3 V, 0.1 V over Vdsat of MNK at ss_hot} 2130 -440 0 0 0.15 0.15 {}
+T {4/2 in MNK-width fingers: the sink copy drain sits at NK1} 2270 -350 0 0 0.15 0.15 {}
+T {P cascode bias} 2460 -720 0 0 0.3 0.3 {}
+T {Rb = 5 Rc units: copies 0.31 V (ss_cold) to 0.56 V (ff_hot) below VDD, over their Vdsat} 2460 -660 0 0 0.15 0.15 {}
+T {LVT 2/2: one cascode finger at 0.8 x their current density} 2600 -440 0 0 0.15 0.15 {}
+T {2/4 copy of ML1: 0.25 uA from IBIAS, independent of the copies it biases} 2600 -280 0 0 0.15 0.15 {}
+T {all four 0.5/0.15: equal sizes balance the charge that the source and sink switches inject} 1300 0 0 0 0.15 0.15 {}

@@ -14,10 +14,10 @@ T {two units: 1 uA for the nfet tails} 400 -390 0 0 0.15 0.15 {}
 T {Gm, output divided by 12} 1000 -480 0 0 0.3 0.3 {}
 T {0.8/8: 200 nA tail, one device, so its mismatch adds no offset} 1250 150 0 0 0.15 0.15 {}
 T {4 Rc units a leg: gm 12 x 42 nS and a 0.3 V linear range for the 0.1 V ripple} 1100 -70 0 0 0.15 0.15 {}
-T {LVT 8/4: 32 um2, weak inversion, tail keeps 0.18 V at the ripple trough at ss_cold} 1100 -230 0 0 0.15 0.15 {}
-T {12 units of 4/8} 1100 -390 0 0 0.15 0.15 {}
-T {1/12 of a side, cascoded from IBIAS so both copies see the same drain voltage} 1700 -490 0 0 0.15 0.15 {}
-T {wide-swing cascode on NB} 2000 -110 0 0 0.15 0.15 {}
+T {LVT 48/8 in 8 um fingers: 0.28 mV sigma each for the 0.1% offset budget, weak inversion, tail keeps 0.24 V at the ripple trough at ss_cold} 1100 -230 0 0 0.15 0.15 {}
+T {12 fingers of 14/20 for the 0.1% offset budget, the largest that keeps the 68 deg servo margin at ss_hot} 1100 -390 0 0 0.15 0.15 {}
+T {A: one finger, 1/12 of a side. B: four fingers, 1/3. Cascodes in 4/8 fingers at one current density, so A and B copies see one drain voltage} 1700 -490 0 0 0.15 0.15 {}
+T {B: 4 to 1 in 14/20 fingers at 33 nA, so PF stays a fast node; wide-swing cascode on NB} 2000 -110 0 0 0.15 0.15 {}
 T {100 x 100: 20 pF, unity gain near 2 kHz with 42 nS and VDD/Vpp = 6} 2280 -310 0 0 0.15 0.15 {}
 T {buffer: carries the Rcen current so that INT sees none} 0 -60 0 0 0.3 0.3 {}
 T {LVT 4/2: 0.5 uA each, tail at 0.24 V at 1.62 V ss_cold} 100 50 0 0 0.15 0.15 {}
@@ -204,9 +204,9 @@ C {devices/lab_pin.sym} 1360 0 0 1 {name=l58 sig_type=std_logic lab=SB3}
 C {devices/lab_pin.sym} 1360 60 0 1 {name=l59 sig_type=std_logic lab=TT}
 C {devices/lab_pin.sym} 1340 30 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -220 0 0 {name=MGA
-L=4
-W=8
-nf=1
+L=8
+W=48
+nf=6
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -215,9 +215,9 @@ C {devices/lab_pin.sym} 1060 -190 0 1 {name=l62 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1020 -220 0 0 {name=l63 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 1060 -220 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -220 0 0 {name=MGB
-L=4
-W=8
-nf=1
+L=8
+W=48
+nf=6
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 1360 -190 0 1 {name=l66 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1320 -220 0 0 {name=l67 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1360 -220 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -380 0 0 {name=MDA
-L=8
-W=48
+L=20
+W=168
 nf=12
 model=pfet_01v8
 spiceprefix=X
@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 1060 -410 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 -380 0 0 {name=l71 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1060 -380 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -380 0 0 {name=MDB
-L=8
-W=48
+L=20
+W=168
 nf=12
 model=pfet_01v8
 spiceprefix=X
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 1360 -410 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -380 0 0 {name=l75 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1360 -380 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -480 0 0 {name=MOA2
-L=8
-W=4
+L=20
+W=14
 nf=1
 model=pfet_01v8
 spiceprefix=X
@@ -270,9 +270,9 @@ C {devices/lab_pin.sym} 1660 -410 0 1 {name=l82 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 1620 -380 0 0 {name=l83 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1660 -380 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 -480 0 0 {name=MOB2
-L=8
-W=4
-nf=1
+L=20
+W=56
+nf=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -282,8 +282,8 @@ C {devices/lab_pin.sym} 1920 -480 0 0 {name=l87 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1960 -480 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 -380 0 0 {name=MOB1
 L=8
-W=4
-nf=1
+W=16
+nf=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -293,8 +293,8 @@ C {devices/lab_pin.sym} 1920 -380 0 0 {name=l91 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1960 -380 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -220 0 0 {name=MNF1
 L=8
-W=4
-nf=1
+W=16
+nf=4
 model=nfet_01v8
 spiceprefix=X
 }
@@ -303,9 +303,9 @@ C {devices/lab_pin.sym} 1960 -190 0 1 {name=l94 sig_type=std_logic lab=NFS}
 C {devices/lab_pin.sym} 1920 -220 0 0 {name=l95 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1960 -220 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -100 0 0 {name=MNF2
-L=8
-W=4
-nf=1
+L=20
+W=56
+nf=4
 model=nfet_01v8
 spiceprefix=X
 }
@@ -325,8 +325,8 @@ C {devices/lab_pin.sym} 1660 -190 0 1 {name=l102 sig_type=std_logic lab=NOS}
 C {devices/lab_pin.sym} 1620 -220 0 0 {name=l103 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1660 -220 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -100 0 0 {name=MNO2
-L=8
-W=4
+L=20
+W=14
 nf=1
 model=nfet_01v8
 spiceprefix=X
