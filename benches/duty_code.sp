@@ -4,14 +4,16 @@ duty_code: whole driver, samplers and counter through d_cosim
 * ----------------------------------------------------------------------------
 
 * TCLK runs at exactly 2049/16 times the switching frequency, so the edges
-* walk across the clock phase; it starts after 10 periods of settling and
-* runs only around the counting window and the frame.
+* walk across the clock phase. It starts after 150 periods, once the common-
+* mode servo (unity gain near 2 kHz) has absorbed the loop's systematic
+* common-mode offset to well under 1 ns of duty drift a window, and runs only
+* around the counting window and the frame.
 .param vin=0
 .param vsupply={vdd}
 .param fsw=450k
 .param tsw={1 / fsw}
 .param ttclk={tsw * 16 / 2049}
-.param tclk0={10 * tsw}
+.param tclk0={150 * tsw}
 .param ten={tclk0 + 2.25 * ttclk}
 .param tstop={tclk0 + 2090 * ttclk}
 .include $ROOT/spice/odedrive.spice

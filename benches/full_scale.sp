@@ -11,10 +11,12 @@ full_scale: whole driver at 0.5 V input
 .include $ROOT/spice/initial_state.spice
 VSUP vsrc 0 {vsupply}
 
-* 36 periods; output over the last 12, duty over the last 20
+* 36 periods; output over the last 12, duty over the last 20. The 2 ns
+* largest step keeps the simulator's own edge jitter near 0.05% of a period;
+* at 10 ns it was 0.23% (sigma) with steps of 0.6%.
 .control
 save v(loadp) v(loadn) v(outp) v(outn)
-tran 10n 80u
+tran 2n 80u
 let vload = v(loadp) - v(loadn)
 meas tran output_v avg vload from=53.3333u to=80u
 echo "output_v = $&output_v"

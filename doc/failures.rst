@@ -74,6 +74,26 @@ PVDD ringing for 100 ns after each bridge edge
 Bench
 -----
 
+Duty steps of 0.6% at full scale from the time step
+   ``full_scale`` read a duty step of 0.63% between consecutive periods, with
+   a period-to-period sigma of 0.23%. Cause: the simulator's own edge timing
+   at a 10 ns largest step, since the comparators decide on a 0.27 mV/ns
+   ramp. A tighter reltol (1e-4) or trtol (1) left it unchanged (plain runs).
+   Fix: ``full_scale`` runs with a 2 ns largest step, which gives 0.05% sigma
+   at 2.7 times the run time.
+
+Double crossings on the bridge node at light load
+   The duty measurement found periods of 0.5 to 0.8 ns at zero input. Cause:
+   the node rises by itself in the dead time and the pfet's Miller kick pulls
+   it back 10 mV under VDD/2 for about 30 ps. Fix: the duty measurement takes
+   a pair of crossings closer than 1 ns as part of the edge beside it.
+
+Duty drifting through the counting window
+   ``duty_code`` refused its codes: both nodes' high times fell by 1.1 ns a
+   period. Cause: the servo, with its unity gain near 2 kHz, was still
+   absorbing the loop's systematic common-mode offset 10 periods after the
+   start. Fix: TCLK starts after 150 periods.
+
 Amperes through the bond wires at the operating point
    With the bridge node forced by .ic to its average, the operating point ran
    amperes from the bridge through the 1 nH pins into the forcing, and the

@@ -6,6 +6,11 @@
 Waveforms come from ngspice's wrdata, one node a file, as two columns: time
 and voltage. Periods run from one rising crossing to the next, and each
 crossing is placed by linear interpolation between the two samples around it.
+
+At light load the bridge node rises by itself in the dead time, and the
+Miller kick of the pfet turning on can pull it back under VDD/2 for tens of
+picoseconds. A pair of crossings closer than GLITCH_S is taken as part of
+the edge beside it.
 """
 
 from pathlib import Path
@@ -13,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 STEADY_S = 1e-9
+GLITCH_S = 1e-9
 
 
 class DutyError(ValueError):
@@ -62,9 +68,26 @@ def crossings(time, value, threshold):
     return at[rising], at[~rising]
 
 
+def merge_glitches(rising, falling, width=GLITCH_S):
+    """Rising and falling times with each pair of crossings closer than width removed.
+
+    The closest pair goes first, so a dip just after an edge leaves that
+    edge's first crossing and a dip just before an edge leaves its last.
+    """
+    edges = sorted([(at, True) for at in rising] + [(at, False) for at in falling])
+    while len(edges) > 1:
+        gaps = np.diff([at for at, _ in edges])
+        closest = int(np.argmin(gaps))
+        if gaps[closest] >= width:
+            break
+        del edges[closest:closest + 2]
+    return (np.array([at for at, up in edges if up]),
+            np.array([at for at, up in edges if not up]))
+
+
 def high_times(time, value, threshold, start=None, stop=None):
     """Period and high time of each whole period inside [start, stop]."""
-    rising, falling = crossings(time, value, threshold)
+    rising, falling = merge_glitches(*crossings(time, value, threshold))
     if start is not None:
         rising = rising[rising >= start]
     if stop is not None:

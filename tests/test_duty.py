@@ -115,3 +115,39 @@ def test_bad_files_fail(tmp_path):
     for path in (garbled, three, backwards, empty):
         with pytest.raises(duty.DutyError):
             duty.read_waveform(path)
+
+
+def with_glitch(time, value, at, depth=0.05, width=30e-12):
+    """A dip of depth below VDD/2, width wide, at time at on a high level."""
+    points = [at, at + width / 2, at + width]
+    levels = [VDD, VDD / 2 - depth, VDD]
+    order = np.argsort(np.concatenate([time, points]))
+    return np.concatenate([time, points])[order], np.concatenate([value, levels])[order]
+
+
+@pytest.mark.parametrize("after_top", [10e-12, 0.2e-9])
+def test_dip_just_after_an_edge_is_part_of_it(after_top):
+    # the edge crosses VDD/2 half an edge before it reaches the top
+    time, value = pwm([0.30] * 16)
+    rising, _ = duty.crossings(time, value, VDD / 2)
+    time, value = with_glitch(time, value, rising[5] + EDGE / 2 + after_top)
+    assert duty.crossings(time, value, VDD / 2)[0].size == rising.size + 1
+    assert duty.steady_duty(time, value, VDD / 2) == pytest.approx(0.30, abs=1e-9)
+
+
+def test_dip_before_a_falling_edge_is_part_of_it():
+    time, value = pwm([0.30] * 16)
+    _, falling = duty.crossings(time, value, VDD / 2)
+    time, value = with_glitch(time, value, falling[3] - EDGE / 2 - 0.2e-9 - 30e-12)
+    assert duty.crossings(time, value, VDD / 2)[1].size == falling.size + 1
+    periods, highs = duty.high_times(time, value, VDD / 2)
+    assert periods.size == 16
+    assert highs == pytest.approx(np.full(16, 0.30 * PERIOD), abs=1e-15)
+
+
+def test_long_dip_is_not_merged():
+    time, value = pwm([0.30] * 16)
+    rising, _ = duty.crossings(time, value, VDD / 2)
+    time, value = with_glitch(time, value, rising[5] + 50e-9, depth=0.85, width=5e-9)
+    with pytest.raises(duty.DutyError):
+        duty.steady_duty(time, value, VDD / 2)
