@@ -137,8 +137,10 @@ against the design as built.
      - high
      - The servo's integrator capacitor is buffered onto CTR by a unity-gain
        stage that carries that current.
-     - ``servo_hold``: bridge common mode at ss_cold with the source 3% above
-       the sink, on the whole output path.
+     - ``servo_hold`` at ss_cold with the source 3% above the sink, on the
+       whole output path: the bridge common mode sits 0.023% of VDD from
+       VDD/2. It is run by ``signoff sim``, not by CI, because no locked row
+       reads it.
      - yes
    * - DR14
      - A bias or driver that never starts passes both start-up rows, because a

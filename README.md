@@ -40,13 +40,14 @@ comes from an extracted layout, and the model is not built.
 |---|---|---|---|
 | gain | 2.88 to 2.94 V/V | 2.908 V/V | transfer |
 | full_scale | 1.426 V or more | 1.454 V | full_scale |
-| pwm_loop_stability | 0.5% or less | 0.52% (missed) | full_scale |
+| pwm_loop_stability | 0.5% or less | 0.12% | full_scale |
 | efficiency | 85% or more | 92.4% | efficiency |
 | quiescent | 2.0 mW or less | 0.47 mW | quiescent |
 | supply_ripple_10k | 20 dB or more | 32.9 dB | ripple_10k |
 | supply_dc | 1.1 mV or less | 0.43 mV | supply_dc |
 | offset | +-20 mV, mean +-3 sigma | +-6.6 mV (20 seeds) | offset |
-| duty_code_a, duty_code_b | 0.2% or less | not met: node duty not steady within 1 ns | duty_code |
+| duty_code_a | 0.2% or less | 0.028% (0.1 V), 0.010% (0 V) | duty_code |
+| duty_code_b | 0.2% or less | 0.003% (0.1 V), 0.010% (0 V) | duty_code |
 | ota_stability | 60 deg or more | 91.5 deg | ota_loop |
 | cmfb_stability | 45 deg or more | 73.1 deg | ota_loop |
 | carrier_stability | 60 deg or more | 83.9 deg | carrier_loop |
