@@ -62,12 +62,8 @@ module duty_counter (
       sdo       <= 1'b0;
       sdo_valid <= 1'b0;
     end else if (!enable) begin
+      // IDLE clears the window and counts on the way to COUNT
       state     <= IDLE;
-      window    <= '0;
-      count_a   <= '0;
-      count_b   <= '0;
-      frame     <= '0;
-      bit_index <= '0;
       sdo       <= 1'b0;
       sdo_valid <= 1'b0;
     end else begin
