@@ -92,7 +92,23 @@ Duty drifting through the counting window
    ``duty_code`` refused its codes: both nodes' high times fell by 1.1 ns a
    period. Cause: the servo, with its unity gain near 2 kHz, was still
    absorbing the loop's systematic common-mode offset 10 periods after the
-   start. Fix: TCLK starts after 150 periods.
+   start. Fix: TCLK starts after 150 periods. Each duty-code run then takes
+   12 to 21 minutes, because a plain copy of the deck ran 20 periods in 17 s
+   without the counter's bridges and in 79 to 93 s with them, even with the
+   counter's inputs held still (plain runs).
+
+Supply step bench refused by signoff
+   ``supply_dc`` ran its own 1.62 V and 1.98 V supplies and never used the
+   corner's supply, which the row's corners set, so signoff refused it. Fix:
+   the bench also runs at the corner's supply and reports the spread of the
+   three load voltages.
+
+A half that never switches voided the full-scale run
+   At ss_cold and ss_hot half A stayed high through the window and the duty
+   step measurement raised an error, so neither full-scale row got a figure.
+   Fix: a half that does not switch in the window counts as a duty step of
+   the whole period, so the full-scale output is still judged and the
+   stability row fails with a figure.
 
 Amperes through the bond wires at the operating point
    With the bridge node forced by .ic to its average, the operating point ran

@@ -5,7 +5,8 @@
 
 Each half's duty is taken period by period at VDD/2 crossings. A period
 whose length is off the switching period by more than a tenth holds a
-dropped or extra pulse, which counts as a step of the whole period.
+dropped or extra pulse, which counts as a step of the whole period, and so
+does a half that does not switch at all in the window.
 """
 
 import argparse
@@ -46,7 +47,13 @@ def main(argv=None):
         start = time[-1] - args.periods * period
         if start < time[0]:
             raise duty.DutyError(f"{node}: the run holds fewer than {args.periods} periods")
-        periods, highs = duty.high_times(time, value, float(args.vdd) / 2, start=start)
+        threshold = float(args.vdd) / 2
+        inside = time >= start
+        if not np.any(np.diff(value[inside] >= threshold)):
+            steps.append(1.0)
+            print(f"duty_{node}_pct = {100 * float(value[inside][0] >= threshold):.5g}")
+            continue
+        periods, highs = duty.high_times(time, value, threshold, start=start)
         steps.append(largest_step(periods, highs, period))
         print(f"duty_{node}_pct = {100 * highs.sum() / periods.sum():.5g}")
 

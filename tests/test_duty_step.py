@@ -46,3 +46,14 @@ def test_short_or_missing_run_fails(tmp_path, capsys):
         run(tmp_path, capsys, [0.5] * 12, [0.5] * 12, periods=30)
     with pytest.raises(duty.DutyError):
         duty_step.main(["--dir", str(tmp_path / "none"), "--vdd", "1.8", "--periods", "5"])
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_half_that_never_switches_is_a_whole_step(tmp_path, capsys, level):
+    time = np.linspace(0, 20 * PERIOD, 2001)
+    write(tmp_path, "outp", time, np.full_like(time, level))
+    write(tmp_path, "outn", *pwm([0.04] * 20))
+    duty_step.main(["--dir", str(tmp_path), "--vdd", str(VDD), "--periods", "10"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_step_pct"]) == 100
+    assert float(printed["duty_outp_pct"]) == (100 if level else 0)
