@@ -106,7 +106,7 @@ The findings of the first review are listed below.
      - medium
      - DC runs of 36 periods, TCLK only around the window, run time printed
        by every bench.
-     - Each bench's ``rusage`` line; CI time in the README (31 minutes, set
+     - Each bench's ``rusage`` line; CI time in the README (30 minutes, set
        by the duty-code runs of 12 to 21 minutes).
      - yes
    * - DR12

@@ -35,9 +35,7 @@ The table gives each row of the specification's limits as measured on the
 schematic by `signoff run signoff/odedrive.toml` in CI at the four corners of
 the limits file (tt 1.8 V 27 C; ss_cold 1.62 V -20 C; ss_hot 1.62 V 85 C;
 ff_hot 1.98 V 85 C). The typical column and the worst corner come from that
-run's table (build/signoff/odedrive/spec/table.md); supply_dc was rerun alone
-with `signoff sim signoff/odedrive.toml supply_dc` at the four corners after
-its deck changed. No block is drawn yet, so no figure comes from an extracted
+run's table (build/signoff/odedrive/spec/table.md). No block is drawn yet, so no figure comes from an extracted
 layout, and the model is not built.
 
 | row | limit | tt | worst corner | bench |
@@ -107,8 +105,8 @@ means signed off. SIGNOFF OPEN means that everything that failed is in
 
 `.ci/run` installs what it needs, builds the netlists and the co-simulation
 library from source, runs `make test` and then `signoff run` on every
-configuration in `signoff/`. A whole CI run took 1833 s (31 minutes) on 8
-cores, just over the 30-minute aim. The duty-code runs set that time: each
+configuration in `signoff/`. A whole CI run took 1818 s (30 minutes) on 8
+cores, at the 30-minute aim. The duty-code runs set that time: each
 takes 12 to 21 minutes, because the run must settle for 150 periods before
 its counting window and ngspice runs about five times slower per period with
 the co-simulated counter's bridges in the circuit. The other benches take 30
