@@ -41,15 +41,16 @@ def main(argv=None):
         raise duty.DutyError("run folder or supply unknown: set SIGNOFF_DIR and SIGNOFF_VDD or pass --dir and --vdd")
 
     period = 1 / args.fsw
+    threshold = float(args.vdd) / 2
     steps = []
     for node in ("outp", "outn"):
         time, value = duty.read_waveform(Path(args.dir) / f"{node}.txt")
         start = time[-1] - args.periods * period
         if start < time[0]:
             raise duty.DutyError(f"{node}: the run holds fewer than {args.periods} periods")
-        threshold = float(args.vdd) / 2
         inside = time >= start
-        if not np.any(np.diff(value[inside] >= threshold)):
+        rising, falling = duty.merge_glitches(*duty.crossings(time[inside], value[inside], threshold))
+        if rising.size == 0 and falling.size == 0:
             steps.append(1.0)
             print(f"duty_{node}_pct = {100 * float(value[inside][0] >= threshold):.5g}")
             continue

@@ -57,3 +57,16 @@ def test_half_that_never_switches_is_a_whole_step(tmp_path, capsys, level):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_step_pct"]) == 100
     assert float(printed["duty_outp_pct"]) == (100 if level else 0)
+
+
+def test_stuck_half_with_a_glitch_is_still_a_whole_step(tmp_path, capsys):
+    time = np.linspace(0, 20 * PERIOD, 2001)
+    value = np.full_like(time, VDD)
+    value[1500] = VDD / 2 - 0.05
+    time[1499] = time[1500] - 20e-12
+    time[1501] = time[1500] + 20e-12
+    write(tmp_path, "outp", time, value)
+    write(tmp_path, "outn", *pwm([0.04] * 20))
+    duty_step.main(["--dir", str(tmp_path), "--vdd", str(VDD), "--periods", "10"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_step_pct"]) == 100
