@@ -39,12 +39,6 @@ vmis  mis xdut.tri 0
 .ic v(xdut.xsrv.int)={vcm_start + int_start}  v(xdut.ctr)={vcm_start + ctr_start}
 .ic v(xdut.xsrv.sense)={vcm_start + sense_start}  v(xdut.tri)={vcm_start + tri_start}
 
-* The OTA's Miller nodes take their running value at ss_cold. The operating
-* point holds VOP and VON, which leaves these nodes near 0.2 V, so without
-* them both outputs rail for 10 us and INT integrates 8 mV of false error.
-.ic v(xdut.xota.x1)=0.717  v(xdut.xota.x2)=0.717
-.ic v(xdut.xota.m1)=0.717  v(xdut.xota.m2)=0.717
-
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------

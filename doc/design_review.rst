@@ -139,7 +139,7 @@ against the design as built.
      - The servo's integrator capacitor is buffered onto CTR by a unity-gain
        stage that carries that current.
      - ``servo_hold`` at ss_cold with the source 3% above the sink, on the
-       whole output path: the bridge common mode sits 0.023% of VDD from
+       whole output path: the bridge common mode sits 0.012% of VDD from
        VDD/2. It is run by ``signoff sim``, not by CI, because no locked row
        reads it.
      - yes
