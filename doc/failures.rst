@@ -97,6 +97,16 @@ Duty drifting through the counting window
    without the counter's bridges and in 79 to 93 s with them, even with the
    counter's inputs held still (plain runs).
 
+Ripple rejection read from the start transient
+   ``ripple_10k`` read 40.8 dB at tt and 23.3 dB at ff_hot. The same run at
+   ff_hot with no ripple on the supply read 3.4 mV in the 10 kHz bin, which
+   alone gives 23.3 dB, so the bench and not the circuit set the figure.
+   Cause: the load voltage settles from the written state for about 40 us
+   (a 20 mV dip at 10 us), and the one-cycle window began at 11 us. Fix: the
+   run holds 95 periods and the window its last 100 us. The floor with no
+   ripple is then 0.13 mV at ff_hot, and the rejection 46 to 50 dB at the
+   four corners (schematic, ``signoff sim`` of ``ripple_10k``).
+
 Supply step bench refused by signoff
    ``supply_dc`` ran its own 1.62 V and 1.98 V supplies and never used the
    corner's supply, which the row's corners set, so signoff refused it. Fix:
