@@ -56,8 +56,12 @@ $(COSIM): rtl/duty_counter_cosim.sv rtl/duty_counter.sv
 # Simulation
 # ----------------------------------------------------------------------------
 
+# transfer and both duty_code inputs side by side; duty_code is a settle run
+# without the counter, then a counting run with it
 sim: all
-	signoff sim $(CONFIG) transfer duty_code --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+	@echo "sim: transfer, duty_code at vin 0 and 0.1 V, corner $(SIM_CORNER), $(TEMP) C, $(VDD) V, 3 cores"
+	signoff sim $(CONFIG) transfer duty_code --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	  -j 3 --out $(BUILD)/sim
 
 ota: netlists
 	signoff sim $(CONFIG) $(OTA_BENCHES) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)

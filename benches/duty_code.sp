@@ -1,30 +1,38 @@
-duty_code: whole driver, samplers and counter through d_cosim
+duty_code count: whole driver, samplers and counter through d_cosim
 * ----------------------------------------------------------------------------
-* duty_code.sp   self-test codes against each node's duty
+* duty_code.sp   counting run of the duty code bench
 * ----------------------------------------------------------------------------
 
-* TCLK runs at exactly 2049/16 times the switching frequency, so the edges
-* walk across the clock phase. It starts after 150 periods, once the common-
-* mode servo (unity gain near 2 kHz) has absorbed the loop's systematic
-* common-mode offset to well under 1 ns of duty drift a window, and runs only
-* around the counting window and the frame.
-.param vin=0
+* The run starts with uic from the state that the settle run left (start.ic).
+* Every node of the settle run is named there, the filter inductors' flux
+* nodes and the subcircuits' inner nodes included, with the filter's common
+* mode at its ring-free value. The supply inductors, whose currents are no
+* node voltages, get theirs as parameters of the supply network. The
+* counter's digital nodes and the test clock's nodes start from their
+* sources.
+*
+* The settle run's looser tolerance places the edges up to a few ns apart
+* from this run's, and the bridge nodes' duty takes about 16 periods to
+* follow to within 0.2 ns (ss_hot). TCLK and the saved window therefore start
+* 16 periods in. TCLK then runs at exactly 2049/16 times the switching
+* frequency, so the edges walk across the clock phase.
 .param vsupply={vdd}
 .param fsw=450k
 .param tsw={1 / fsw}
 .param ttclk={tsw * 16 / 2049}
-.param tclk0={150 * tsw}
+.param tclk0={16 * tsw}
 .param ten={tclk0 + 2.25 * ttclk}
 .param tstop={tclk0 + 2090 * ttclk}
 .include $ROOT/spice/odedrive.spice
 .include $ROOT/spice/bench_models.spice
-.include $ROOT/spice/initial_state.spice
+.include start.ic
 VSUP   vsrc 0 {vsupply}
 
 * whole driver; its samplers load the counter's pins
 XSUP   vsrc vdd vss pvdd pvss            supply_network
++      ivdd={start_ivdd} ipvdd={start_ipvdd} ivss={start_ivss} ipvss={start_ipvss}
 XIN    inp inn                           input_source vin={vin}
-XCLK   clk                               clock_source fsw={fsw} vhigh={vsupply}
+XCLK   clk                               clock_source vhigh={vsupply}
 XDUT   inp inn clk outp outn samp_a samp_b vdd vss pvdd pvss odedrive
 XFLT   outp outn loadp loadn             filter_receiver
 CSMPA  samp_a 0 5f
@@ -46,7 +54,7 @@ ADAC   [dsdo dvalid] [sdo sdo_valid] to_analog
 .model counter    d_cosim(simulation="$ROOT/build/rtl/duty_counter_cosim.so")
 
 .save v(outp) v(outn) v(tclk) v(sdo) v(sdo_valid)
-.tran 10n {tstop} {tclk0 - 5n}
+.tran 10n {tstop} {tclk0 - 5n} uic
 
 .control
 run

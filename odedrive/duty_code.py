@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # duty_code.py   duty codes against the bridge nodes' duty
 # ----------------------------------------------------------------------------
-"""Post script of the duty code benches.
+"""Figures of the duty code benches, as a post script or from duty_bench.
 
-The deck writes five wrdata files into its run folder: outp.txt and outn.txt
-(the bridge nodes of halves A and B over the counting window), and tclk.txt,
-sdo.txt and sdo_valid.txt (the counter's frame). Each node's duty is taken at
+The counting deck writes five wrdata files into its run folder: outp.txt
+and outn.txt (the bridge nodes of halves A and B over the counting window),
+and tclk.txt, sdo.txt and sdo_valid.txt (the counter's frame). Each node's duty is taken at
 VDD/2 crossings and must be steady within 1 ns before its code is compared.
 """
 
@@ -55,7 +55,10 @@ def main(argv):
     if not 0.5 < vdd < 5:
         raise DutyCodeError(f"supply of {vdd} V")
 
-    duties, codes = measure(args.dir, vdd)
+    report(*measure(args.dir, vdd))
+
+
+def report(duties, codes):
     error_a, error_b = errors_pct(codes, duties)
     print(f"duty_a_pct = {duties[0] * 100:.5f}")
     print(f"duty_b_pct = {duties[1] * 100:.5f}")

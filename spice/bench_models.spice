@@ -8,21 +8,23 @@
 
 * VSRC is the source node and ground its return; the ripple and steps are
 * applied there, so both rails carry them. VMxxx measure each pin's current
-* (into the IP for VDD and PVDD, out of it for VSS and PVSS).
-.subckt supply_network VSRC VDD VSS PVDD PVSS
+* (into the IP for VDD and PVDD, out of it for VSS and PVSS), which is also
+* the current of that pin's inductor. The inductors' starting currents act
+* only in a run with uic, which would otherwise restart them at zero.
+.subckt supply_network VSRC VDD VSS PVDD PVSS ivdd=0 ipvdd=0 ivss=0 ipvss=0
 RSRC   VSRC   pkg     0.1
 CPKG   pkg    pkg_esr 1u
 RPKG   pkg_esr 0      20m
-LVDD   pkg    vdd_l   1n
+LVDD   pkg    vdd_l   1n ic={ivdd}
 RVDD   vdd_l  vdd_m   50m
 VMVDD  vdd_m  VDD     0
-LPVDD  pkg    pvdd_l  1n
+LPVDD  pkg    pvdd_l  1n ic={ipvdd}
 RPVDD  pvdd_l pvdd_m  50m
 VMPVDD pvdd_m PVDD    0
-LVSS   vss_l  0       1n
+LVSS   vss_l  0       1n ic={ivss}
 RVSS   vss_m  vss_l   50m
 VMVSS  VSS    vss_m   0
-LPVSS  pvss_l 0       1n
+LPVSS  pvss_l 0       1n ic={ipvss}
 RPVSS  pvss_m pvss_l  50m
 VMPVSS PVSS   pvss_m  0
 .ends supply_network
