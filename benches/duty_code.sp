@@ -12,9 +12,10 @@ duty_code count: whole driver, samplers and counter through d_cosim
 * sources.
 *
 * The settle run's looser tolerance places the edges up to a few ns apart
-* from this run's, and the bridge nodes' duty takes about 16 periods to
-* follow to within 0.2 ns (ss_hot). TCLK and the saved window therefore start
-* 16 periods in. TCLK then runs at exactly 2049/16 times the switching
+* from this run's. In a trtol = 1 run from the settled state at ss_hot and
+* 0.1 V in, the high times moved by 1.2 ns over the first 16 periods and by
+* under 0.7 ns over the next 16, so TCLK and the saved window start 16
+* periods in. TCLK then runs at exactly 2049/16 times the switching
 * frequency, so the edges walk across the clock phase.
 .param vsupply={vdd}
 .param fsw=450k

@@ -4,14 +4,19 @@ duty_code settle: whole driver with loaded samplers, no XSPICE device
 * ----------------------------------------------------------------------------
 
 * With no XSPICE device in the circuit ngspice keeps trtol at 7, which makes
-* this run about six times cheaper a period than the counting run. The
-* samplers carry the same estimate of the counter's pins as every whole-loop
-* bench. The run ends on a whole number of clock periods, at a carrier peak
-* and the start of a clock edge, which is where the counting run's clock
-* begins, and wrnodev then writes every node voltage for it.
+* a period about seven times cheaper than at trtol = 1 (0.7 s against 5.3 s
+* at tt). The samplers carry the same estimate of the counter's pins as
+* every whole-loop bench. The run ends on a whole number of clock periods, at
+* a carrier peak and the start of a clock edge, which is where the counting
+* run's clock begins, and wrnodev then writes every node voltage for it.
+*
+* The servo's integrator is within 0.1 mV of its final value after about
+* 200 periods at ss_hot, but the counting window still spread by 0.84 ns (tt)
+* and 1.03 ns (ss_hot) at 0.1 V in after a 200-period settle, and by 0.74 ns
+* and 0.93 ns after 400, so 400 periods are run.
 .param vsupply={vdd}
 .param tsw={1 / 450k}
-.param periods=200
+.param periods=400
 .include $ROOT/spice/odedrive.spice
 .include $ROOT/spice/bench_models.spice
 .include $ROOT/spice/whole_driver.spice
