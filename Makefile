@@ -59,7 +59,10 @@ $(COSIM): rtl/duty_counter_cosim.sv rtl/duty_counter.sv
 # transfer and both duty_code inputs side by side; duty_code is a settle run
 # without the counter, then a counting run with it
 sim: all
-	@echo "sim: transfer, duty_code at vin 0 and 0.1 V, corner $(SIM_CORNER), $(TEMP) C, $(VDD) V, 3 cores"
+	@echo "sim: corner $(SIM_CORNER), $(TEMP) C, $(VDD) V, three runs side by side, figures when all end"
+	@echo "sim: transfer, the gain from -0.25 V and +0.25 V in"
+	@echo "sim: duty_code at 0 V in, 400-period settle run, then counting run"
+	@echo "sim: duty_code at 0.1 V in, 400-period settle run, then counting run"
 	signoff sim $(CONFIG) transfer duty_code --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
 	  -j 3 --out $(BUILD)/sim
 
