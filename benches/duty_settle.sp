@@ -1,0 +1,42 @@
+duty_code settle: whole driver with loaded samplers, no XSPICE device
+* ----------------------------------------------------------------------------
+* duty_settle.sp   settle run of the duty code bench
+* ----------------------------------------------------------------------------
+
+* With no XSPICE device in the circuit ngspice keeps trtol at 7, which makes
+* a period about seven times cheaper than at trtol = 1 (0.7 s against 5.3 s
+* at tt). The samplers carry the same estimate of the counter's pins as
+* every whole-loop bench. The run ends on a whole number of clock periods, at
+* a carrier peak and the start of a clock edge, which is where the counting
+* run's clock begins, and wrnodev then writes every node voltage for it.
+*
+* The servo's integrator is within 0.1 mV of its final value after about
+* 200 periods at ss_hot, but the counting window still spread by 0.84 ns (tt)
+* and 1.03 ns (ss_hot) at 0.1 V in after a 200-period settle, and by 0.74 ns
+* and 0.93 ns after 400, so 400 periods are run.
+.param vsupply={vdd}
+.param tsw={1 / 450k}
+.param periods=400
+.include $ROOT/spice/odedrive.spice
+.include $ROOT/spice/bench_models.spice
+.include $ROOT/spice/whole_driver.spice
+.include $ROOT/spice/initial_state.spice
+VSUP   vsrc 0 {vsupply}
+
+* The last 33 periods are kept: the bridge nodes for the hand-over check,
+* the filter's state for its common mode at the clock edges, and the supply
+* pins' currents, which wrnodev does not write, for the supply inductors.
+.save v(outp) v(outn) v(loadp) v(loadn) v(xflt.flux_p) v(xflt.flux_n)
+.save i(v.xsup.vmvdd) i(v.xsup.vmpvdd) i(v.xsup.vmvss) i(v.xsup.vmpvss)
+.tran 10n {periods * tsw} {(periods - 33) * tsw}
+
+.control
+run
+wrnodev settle.ic
+wrdata settle_outp.txt v(outp)
+wrdata settle_outn.txt v(outn)
+wrdata settle_filter.txt v(loadp) v(loadn) v(xflt.flux_p) v(xflt.flux_n)
+wrdata settle_supply.txt i(v.xsup.vmvdd) i(v.xsup.vmpvdd) i(v.xsup.vmvss) i(v.xsup.vmpvss)
+rusage time
+.endc
+.end
