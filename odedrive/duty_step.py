@@ -6,7 +6,8 @@
 Each half's duty is taken period by period at VDD/2 crossings. A period
 whose length is off the switching period by more than a tenth holds a
 dropped or extra pulse, which counts as a step of the whole period, and so
-does a half that does not switch at all in the window.
+does a half that does not switch at all in the window or in a stretch of
+it longer than a period at either end.
 """
 
 import argparse
@@ -55,7 +56,12 @@ def main(argv=None):
             print(f"duty_{node}_pct = {100 * float(value[inside][0] >= threshold):.5g}")
             continue
         periods, highs = duty.high_times(time, value, threshold, start=start)
-        steps.append(largest_step(periods, highs, period))
+        stuck = max(rising.min(initial=np.inf), falling.min(initial=np.inf)) - start
+        stuck = max(stuck, time[-1] - min(rising.max(initial=-np.inf), falling.max(initial=-np.inf)))
+        if stuck > (1 + PERIOD_TOLERANCE) * period:
+            steps.append(1.0)
+        else:
+            steps.append(largest_step(periods, highs, period))
         print(f"duty_{node}_pct = {100 * highs.sum() / periods.sum():.5g}")
 
     print(f"duty_step_pct = {100 * max(steps):.5g}")

@@ -70,3 +70,20 @@ def test_stuck_half_with_a_glitch_is_still_a_whole_step(tmp_path, capsys):
     duty_step.main(["--dir", str(tmp_path), "--vdd", str(VDD), "--periods", "10"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_step_pct"]) == 100
+
+
+@pytest.mark.parametrize("stuck_first", [True, False])
+def test_half_stuck_for_part_of_the_window_is_a_whole_step(tmp_path, capsys, stuck_first):
+    switching = pwm([0.98] * 13, start=0.3e-6 + (7 * PERIOD if stuck_first else 0))
+    if stuck_first:
+        time = np.concatenate([[0.0], switching[0][1:]])
+        value = np.concatenate([[VDD], switching[1][1:]])
+        value[1] = VDD
+    else:
+        time = np.append(switching[0], 20.5 * PERIOD)
+        value = np.append(switching[1], VDD)
+    write(tmp_path, "outp", time, value)
+    write(tmp_path, "outn", *pwm([0.02] * 20))
+    duty_step.main(["--dir", str(tmp_path), "--vdd", str(VDD), "--periods", "19"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_step_pct"]) == 100
