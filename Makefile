@@ -22,10 +22,10 @@ SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 
 OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
 
-.PHONY: all netlists cosim sim ota test clean
+.PHONY: all netlists cosim sim ota layout layout-draw layout-png test clean
 .SECONDEXPANSION:
 
-all: netlists cosim
+all: netlists cosim layout-draw
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -61,6 +61,26 @@ sim: all
 
 ota: netlists
 	signoff sim $(CONFIG) $(OTA_BENCHES) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+
+# ----------------------------------------------------------------------------
+# OTA layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-draw: $(BUILD)/layout/ota.gds
+
+$(BUILD)/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > $(@D)/magic.log 2>&1 \
+	  || { tail -20 $(@D)/magic.log; exit 1; }
+
+layout: netlists layout-draw
+	signoff run signoff/ota.toml --only drc,lvs,pex
+	signoff extract signoff/ota.toml ota
+
+layout-png: layout-draw
+	klayout -zz -r layout/ota_png.py -rd gds=$(BUILD)/layout/ota.gds -rd png=doc/ota_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests
