@@ -158,6 +158,118 @@ against the design as built.
      - high
      - A configuration of kind analog for the drawn OTA, run by CI with every
        configuration in signoff/.
-     - Not built yet: the OTA is not drawn in this release. It is listed in
-       signoff/pending.
+     - ``signoff/ota.toml`` (kind analog) gates the drawn OTA on DRC, LVS
+       and the extracted ``ota_stability`` at four corners; its planted
+       layout fault fails LVS.
+     - yes
+
+3. Review of the first driver
+-----------------------------
+
+The first driver was read netlist by netlist and run at the four corners in
+a clean-clone CI run. The cases below came from that reading. None changed
+the blocks or budgets of the plan, so no new review of the plan was held.
+The faster servo tried for DR16 would have changed the servo's budget, and it
+was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - DR16
+     - At 0.5 V in and 1.62 V half A stays high through the window at ss_cold
+       and ss_hot, while the load voltage is right. The servo must first
+       absorb about 12 mV of systematic common-mode error at the triangle
+       (OTA output common mode 10 mV high at ss_cold, servo buffer 3.8 mV),
+       and it creeps at 0.04 mV/us while half A is stuck. Half A switches
+       after about 230 us.
+     - high
+     - Not fixed. A servo with a 9 kHz unity gain switched half A after
+       about 50 us but failed ``driver_startup`` at tt and was not kept. The
+       duty step now counts a half stuck in any stretch longer than a period.
+     - ``pwm_loop_stability`` at four corners; listed in signoff/pending.
      - no
+   * - DR17
+     - Each duty-code run took 12 to 21 minutes, because any XSPICE device
+       sets trtol to 1 for the whole circuit.
+     - medium
+     - ``duty_code`` is a command bench. A settle run of 400 periods without
+       XSPICE devices writes its node voltages, and the counting run with the
+       counter starts from them at the default tolerance.
+     - ``duty_code`` rows; run times of 6.7 to 9.4 minutes a case.
+     - yes
+   * - DR18
+     - No code was read at ss_hot 0.1 V and ff_hot 0 V, because the duty
+       moved 1.0 to 1.6 ns over the window.
+     - high
+     - 400 settle periods, 16 periods at the counting tolerance before the
+       window, and the filter's common mode set to its mean at the hand-over.
+       Seven of eight cases are steady. ss_cold at 0 V still spreads by
+       1.24 ns.
+     - ``duty_code`` rows; ss_cold 0 V listed in signoff/pending.
+     - partly
+   * - DR19
+     - ``supply_ripple_10k`` fell to 23.3 dB at ff_hot. With no ripple on
+       the supply the same window read 3.4 mV at 10 kHz, so the start
+       transient and not the circuit set the figure.
+     - medium
+     - The window begins 111 us into the run. The floor is 0.13 mV at
+       ff_hot, and the rejection 46 to 50 dB at the four corners.
+     - ``supply_ripple_10k`` at four corners.
+     - yes
+   * - DR20
+     - The servo's hold against carrier mismatch ran only by hand.
+     - medium
+     - An own row in the driver's configuration holds the bridge common
+       mode within 0.1% of VDD at ss_cold with the source 3% above the sink.
+     - ``servo_hold`` row at ss_cold (0.012% on the schematic).
+     - yes
+   * - DR21
+     - ``make sim`` ran for up to 21 minutes and printed nothing.
+     - low
+     - It runs ``transfer`` and ``duty_code`` with the two-run scheme, names
+       each run before it starts and ends with the gain and both codes.
+     - ``make sim`` at tt took 9 minutes 17 s.
+     - yes
+   * - DR22
+     - After the supply ramp at tt the servo's integrator winds down to
+       0.07 V and half A stays high for more than 150 us. ``driver_startup``
+       reads only the load voltage, which the loop holds through half B.
+     - medium
+     - Not fixed in this release.
+     - Listed in signoff/pending (``startup_servo``).
+     - no
+
+4. Matching
+-----------
+
+Matching sets three figures beyond the offset row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - figure
+     - run or reason
+     - result
+   * - Sampler threshold against the duty code
+     - ``signoff sim signoff/odedrive.toml sampler --samples 20`` at tt and
+       ss_cold gives a trip sigma of 4.5 and 5.1 mV. In a ``duty_code`` run
+       at ff_hot and 0 V a 0.1 V shift of the threshold moves the rising
+       crossing by at most 0.22 ns and the falling one by under 0.01 ns.
+     - Under 0.01% of the period for a 0.1 V shift, against 0.2%.
+   * - Carrier source against sink
+     - ``servo_hold`` with the source 3% above the sink at ss_cold.
+     - 0.012% of VDD common-mode error (own row).
+   * - Comparators' offset against the servo
+     - No fixed-seed run was made in this release. The mean offset of the two
+       comparators adds to the systematic error of DR16, which the servo must
+       absorb before half A switches at full scale, so it cannot be argued
+       away.
+     - Not shown; listed in signoff/pending.

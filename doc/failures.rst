@@ -183,3 +183,53 @@ Servo output mirrors at nanoamperes
 Carrier mismatch read from mid-ramp slopes
    Mismatch taken from the slopes read 0.01%, because the Rcen current evens
    out the slopes. Fix: it is taken from the mean of TRI less CTR.
+
+Half A stuck high at full scale, ss
+   At 0.5 V in and 1.62 V half A sat at 100% through the window at ss_cold
+   and ss_hot while half B ran at 3.8 to 4.0% and the load voltage was right
+   (1.4535 V). A 400 us copy of ``full_scale`` at ss_cold showed half A
+   starting to switch at about 230 us, once CTR had reached VCM + 6.7 mV,
+   and settling at 98.2% and 2.05% with CTR at VCM + 8.5 mV. The same offset
+   appeared at zero input. Cause: about 12 mV of systematic common-mode
+   error at the triangle, mostly the OTA's output common mode (9.8 to
+   10.7 mV above VCM at ss_cold in ``ota_cm``) and the servo buffer's 3.8 mV
+   offset, which the servo absorbs at only 0.04 mV/us while half A is stuck.
+   The written start also puts the triangle peak 24 mV high at ss, where Vpp
+   is 0.139 VDD rather than VDD/6. The carrier (centred within 0.25 mV), the
+   bridge (0.2% of duty sum) and the comparator (1.8 ns between its two
+   edges) are small parts. Not fixed; the attempts are listed below.
+
+   Attempt 1: a faster servo (PI zero on the carrier's centring pole, 1 uA
+   transconductor tail, sense pole at 60 kHz, buffer pair 8/8) raised the
+   servo's unity gain from 2 kHz to 8.3 to 9.3 kHz with 66 deg or more at
+   every corner. Half A then switched after about 50 us, but the duty step
+   still read 0.585% at ss_hot, and at tt the load ended 6.6% high after the
+   supply ramp, because the integrator winds down during the ramp and was
+   still recovering. The change was not kept.
+
+Stuck half missed at the start of the window
+   The duty step took periods only from the first rising crossing inside the
+   window, so a half stuck for the first 7 of 20 periods read 0.445%. Fix: a
+   stretch of more than a period without a crossing at either end of the
+   window counts as a whole step.
+
+Supply inductors at zero current in the counting run
+   The counting run of ``duty_code`` at tt and 0.1 V stopped with "timestep
+   too small" at node xsup.vdd_l. Cause: ``wrnodev`` writes no inductor
+   currents, so with ``uic`` the 1 nH pins started at zero. Fix: the settle
+   run saves the four pin currents and passes them to the supply network as
+   starting currents.
+
+Filter common mode ringing through the counting window
+   At ff_hot and 0 V the window's high times spread by 1.0 ns in the shape
+   of a ring. Cause: the step-size jitter of the settle run at trtol 7 keeps
+   the filter's 28 kHz common mode ringing by about 20 mV, and with its Q
+   near 35 the ring outlasts the window. Fix: at the hand-over the common
+   mode of the load capacitors and of the inductor fluxes is set to its mean
+   over the last 32 clock edges, and the differential parts are kept.
+
+Drift after the change of tolerance
+   The counting run's edges relax by up to 1.2 ns from where the settle run
+   at trtol 7 left them, and the slow servo carries that through the window.
+   Fix: 400 settle periods and 16 periods at the counting tolerance before
+   the window. ss_cold at 0 V still spreads by 1.24 ns and is listed.
