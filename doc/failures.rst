@@ -233,3 +233,31 @@ Drift after the change of tolerance
    at trtol 7 left them, and the slow servo carries that through the window.
    Fix: 400 settle periods and 16 periods at the counting tolerance before
    the window. ss_cold at 0 V still spreads by 1.24 ns and is listed.
+
+OTA layout
+----------
+
+Mirror ratios moved by new finger widths
+   The first extracted OTA gave 70.1 deg at tt and 58.7 deg at ff_hot, and
+   still 74.6 deg with every wiring capacitance removed. Cause: the layout
+   had re-fingered mirrored devices (the sinks at 10.68 um fingers against
+   2.67 um in the schematic), and the narrow-width effect moved the mirror
+   currents, as in the OTA's first failure note. Fix: every mirrored device
+   keeps the schematic's finger width.
+
+Kit generator limits
+   The MIM generator refuses sides above 30 um and the 0.69 um resistor
+   generator refuses a width of 1 um. Fix: the script passes ``wmax`` and
+   ``lmax``. Both DRC decks pass, and extraction reads 32.3 x 32.3 um and
+   1 x 18 um.
+
+CMFB resistor length in uneven steps
+   The snake resistor's extracted length moved in uneven steps with its leg
+   length (498.3 um at 25 um legs, 501.8 um at 25.085 um). LVS does not
+   compare resistor bodies, so it was checked from the extracted netlist.
+   Fix: legs of 25.06 um give 499.5 um against 500 um.
+
+Well and plate spacing at the first placement
+   The ML2 n-well stood 0.3 um from RS1's guard ring (nwell.1, tap.10), and
+   stubs beside a Miller capacitor broke capm.2b and capm.11. Fix: gaps of
+   1.5 um.
