@@ -210,10 +210,11 @@ was not kept.
      - high
      - 400 settle periods, 16 periods at the counting tolerance before the
        window, and the filter's common mode set to its mean at the hand-over.
-       Seven of eight cases are steady. ss_cold at 0 V still spreads by
-       1.24 ns.
-     - ``duty_code`` rows; ss_cold 0 V listed in signoff/pending.
-     - partly
+       With the extracted OTA all eight cases are steady and met (worst
+       error 0.051%). With the schematic OTA ss_cold at 0 V spread by
+       1.24 ns, so the margin is thin there.
+     - ``duty_code`` rows at four corners and both inputs.
+     - yes
    * - DR19
      - ``supply_ripple_10k`` fell to 23.3 dB at ff_hot. With no ripple on
        the supply the same window read 3.4 mV at 10 kHz, so the start

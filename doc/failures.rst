@@ -232,7 +232,8 @@ Drift after the change of tolerance
    The counting run's edges relax by up to 1.2 ns from where the settle run
    at trtol 7 left them, and the slow servo carries that through the window.
    Fix: 400 settle periods and 16 periods at the counting tolerance before
-   the window. ss_cold at 0 V still spreads by 1.24 ns and is listed.
+   the window. With the schematic OTA ss_cold at 0 V still spread by
+   1.24 ns; with the extracted OTA every case is steady in CI.
 
 OTA layout
 ----------
