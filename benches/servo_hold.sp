@@ -28,14 +28,14 @@ vmis  mis xdut.tri 0
 * Written state near the held solution
 * ----------------------------------------------------------------------------
 
-* The deck is meant for ss_cold. The values come from one 600 us run of this
-* deck at ss_cold from CTR = INT = VCM - 24 mV, read at the carrier peaks of
-* its last 270 us (the phase at which this run starts). CTR carries the
-* triangle current of Rcen, so at the peak it sits 4 mV above its mean.
-.param int_start = -26.1m
-.param ctr_start = -23.6m
-.param sense_start = -2.0m
-.param tri_start = 126m
+* The deck is meant for ss_cold with the extracted OTA. The values come from
+* one 600 us run of this deck at ss_cold, read at the carrier peaks of its
+* last 270 us (the phase at which this run starts). CTR carries the triangle
+* current of Rcen, so at the peak it sits above its mean.
+.param int_start = -5.9m
+.param ctr_start = -3.7m
+.param sense_start = -0.8m
+.param tri_start = 146m
 .ic v(xdut.xsrv.int)={vcm_start + int_start}  v(xdut.ctr)={vcm_start + ctr_start}
 .ic v(xdut.xsrv.sense)={vcm_start + sense_start}  v(xdut.tri)={vcm_start + tri_start}
 

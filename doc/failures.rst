@@ -262,3 +262,11 @@ Well and plate spacing at the first placement
    The ML2 n-well stood 0.3 um from RS1's guard ring (nwell.1, tap.10), and
    stubs beside a Miller capacitor broke capm.2b and capm.11. Fix: gaps of
    1.5 um.
+
+Servo hold refused with the extracted OTA
+   In CI the ``servo_hold`` row read 0.56% of VDD at ss_cold, with the
+   bridge common mode drifting 3.7% between its windows. Cause: the written
+   state near the held solution had been taken with the OTA's schematic, and
+   with the extracted OTA the servo settles with CTR about 20 mV higher, so
+   the run was still settling. Fix: the state was taken again from a 600 us
+   run with the extracted OTA. The row now reads -0.042% (drift 0.13%).
