@@ -31,46 +31,48 @@ leaf cell under `cells/`; `spice/odedrive.spice` wires them.
 
 ## 2. Results
 
-The table gives each row of the specification's limits as measured on the
-schematic by `signoff run signoff/odedrive.toml` in CI at the four corners of
-the limits file (tt 1.8 V 27 C; ss_cold 1.62 V -20 C; ss_hot 1.62 V 85 C;
-ff_hot 1.98 V 85 C). The typical column and the worst corner come from that
-run's table (build/signoff/odedrive/spec/table.md). No block is drawn yet, so no figure comes from an extracted
-layout, and the model is not built.
+The table gives each row of the specification's limits as measured by
+`signoff run signoff/odedrive.toml` in the clean-clone CI run of this
+release, at the four corners of the limits file (tt 1.8 V 27 C; ss_cold
+1.62 V -20 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C). The typical column and
+the worst corner come from that run's table
+(build/signoff/odedrive/spec/table.md). In every whole-driver run the OTA is
+its extracted layout and the other blocks are schematics (marked "sch + ext
+OTA"). The OTA's own loop rows are also judged by `signoff run
+signoff/ota.toml` on the extracted OTA alone. The model is not built.
 
-| row | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| gain | 2.88 to 2.94 V/V | 2.908 V/V | tt only | transfer |
-| full_scale | 1.426 V or more | 1.454 V | 1.453 V, ss_hot | full_scale |
-| pwm_loop_stability | 0.5% or less | 0.12% | 100%, ss_cold and ss_hot (missed) | full_scale |
-| efficiency | 85% or more | 92.4% | 89.2%, ff_hot | efficiency |
-| quiescent | 2.0 mW or less | 0.47 mW | tt only | quiescent |
-| supply_ripple_10k | 20 dB or more | 40.8 dB | 23.3 dB, ff_hot | ripple_10k |
-| supply_dc | 1.1 mV or less | 0.23 mV | 0.23 mV, tt | supply_dc |
-| offset | +-20 mV, mean +-3 sigma | +-6.6 mV (20 seeds) | tt only | offset |
-| duty_code_a | 0.2% or less | 0.028% | 0.040%, ss_cold; not measured at ss_hot and ff_hot | duty_code |
-| duty_code_b | 0.2% or less | 0.010% | 0.025%, ss_cold; not measured at ss_hot and ff_hot | duty_code |
-| ota_stability | 60 deg or more | 91.5 deg | 78.5 deg, ff_hot | ota_loop |
-| cmfb_stability | 45 deg or more | 73.1 deg | 64.8 deg, ff_hot | ota_loop |
-| carrier_stability | 60 deg or more | 83.2 deg | 82.8 deg, ff_hot | carrier_loop |
-| carrier_servo_stability | 60 deg or more | 72.0 deg | 68.3 deg, ss_hot | carrier_loop |
-| bias_startup | 10 us or less | 0 us | 0 us | startup |
-| driver_startup | 200 us or less | 49.7 us | 123 us, ss_cold | startup |
-| output_noise (stretch) | 60 uVrms or less | 40.7 uVrms | 46.1 uVrms, ss_hot | noise |
-| thd_n, model_match, supply_ripple_217 | | model not built | | model |
-| selftest and flow rows | | not built | | selftest, flow |
+| row | limit | tt | worst corner | netlist | bench |
+|---|---|---|---|---|---|
+| gain | 2.88 to 2.94 V/V | 2.907 V/V | tt only | sch + ext OTA | transfer |
+| full_scale | 1.426 V or more | 1.4538 V | 1.4532 V, ss_hot | sch + ext OTA | full_scale |
+| pwm_loop_stability | 0.5% or less | 0.26% | 100%, ss_cold and ss_hot (missed) | sch + ext OTA | full_scale |
+| efficiency | 85% or more | 92.4% | 89.2%, ff_hot | sch + ext OTA | efficiency |
+| quiescent | 2.0 mW or less | 0.479 mW | tt only | sch + ext OTA | quiescent |
+| supply_ripple_10k | 20 dB or more | 55.7 dB | 44.1 dB, ss_cold | sch + ext OTA | ripple_10k |
+| supply_dc | 1.1 mV or less | 0.089 mV | 0.32 mV, ff_hot | sch + ext OTA | supply_dc |
+| offset | +-20 mV, mean +-3 sigma | -5.7 to +7.6 mV (20 seeds) | tt only | sch + ext OTA | offset |
+| duty_code_a | 0.2% or less | 0.051% | 0.051%, tt 0.1 V | sch + ext OTA | duty_code |
+| duty_code_b | 0.2% or less | 0.026% | 0.047%, ss_hot 0.1 V | sch + ext OTA | duty_code |
+| ota_stability | 60 deg or more | 84.4 deg | 72.1 deg, ff_hot | extracted | ota_loop |
+| cmfb_stability | 45 deg or more | 72.2 deg | 64.8 deg, ff_hot | extracted | ota_loop |
+| carrier_stability | 60 deg or more | 83.2 deg | 82.8 deg, ff_hot | schematic | carrier_loop |
+| carrier_servo_stability | 60 deg or more | 72.0 deg | 68.3 deg, ss_hot | schematic | carrier_loop |
+| bias_startup | 10 us or less | 0 us | 0 us | schematic | startup |
+| driver_startup | 200 us or less | 51.3 us | 122 us, ss_cold | sch + ext OTA | startup |
+| output_noise (stretch) | 60 uVrms or less | 40.5 uVrms | 46.1 uVrms, ss_hot | sch + ext OTA | noise |
+| servo_hold (own row) | +-0.1% of VDD | | -0.042%, ss_cold only | sch + ext OTA | servo_hold |
+| thd_n, model_match, supply_ripple_217 | | model not built | | | model |
+| selftest and flow rows | | not built | | | selftest, flow |
 
 The output noise is an estimate from .noise of the linearized loop, because
 ngspice has no periodic noise analysis. The rows that are not met, and every
 part not built yet, are listed with their reasons in `signoff/pending`, which
-CI prints. At the slow corners the triangle is only 0.137 VDD, so at full
-scale half A stays high; at ss_hot and ff_hot the duty-code bench finds the
-nodes' duty still moving by 1.0 to 1.6 ns over the window and reads no code.
-
-A start-up run at tt (`startup`, 40 s of analysis for both of its runs)
-settles the load voltage 49.7 us after the supply passes 90%. At zero input
-the worst dip of VDD below its mean at the pins is 0.72 mV (`quiescent` at tt,
-`vdd_droop_mv`, in the same CI run).
+CI prints. At 0.5 V in and 1.62 V half A stays high through the full-scale
+window at ss_cold and ss_hot. The load voltage is right because the loop
+regulates through half B alone, while the common-mode servo is still
+absorbing about 12 mV of systematic common-mode error at the triangle
+(doc/failures.rst). The one-off runs at the corner crossings are in
+doc/corners.rst.
 
 ## 3. Getting started
 
@@ -90,9 +92,26 @@ command that `.ci/run` calls:
 python3 -m pip install -r requirements.txt && make test
 ```
 
+`make sim` names its three runs as they start (the gain from `transfer`, and
+`duty_code` at 0 V and 0.1 V in) and prints the gain and both duty codes with
+their errors when all three end. It took 9 minutes 17 s at tt, because each
+duty-code run settles the loop for 400 periods without the co-simulated
+counter and only then counts with it.
+
 `make ota` runs the OTA's AC, stability, start-up, common-mode and
 offset-mismatch benches (`ota_offset` gives its sigma with `signoff sim
 signoff/odedrive.toml ota_offset --corner tt --samples 20`).
+
+`make layout` draws the OTA with `layout/ota.tcl` in Magic, checks DRC and
+LVS through `signoff run signoff/ota.toml --only drc,lvs,pex` and writes the
+extracted netlist to `build/extracted/ota.spice` (about 10 s). `make
+layout-png` redraws `doc/ota_layout.png`. The layout is about 477 x 101 um
+(48,000 um2). The input pair is common-centroid (ABBA) with a dummy at each
+end, the folding sinks, top sources and CMFB pair are interleaved ABBA, the
+tail is split either side of the CMFB tail device, and the Miller capacitors
+and nulling resistors are mirrored.
+
+![OTA layout](doc/ota_layout.png)
 
 ## 4. Sign-off
 
@@ -103,14 +122,25 @@ offset row, and reruns the planted fault. Only a last line of SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed is in
 `signoff/pending`.
 
-`.ci/run` installs what it needs, builds the netlists and the co-simulation
-library from source, runs `make test` and then `signoff run` on every
-configuration in `signoff/`. A whole CI run took 1818 s (30 minutes) on 8
-cores, at the 30-minute aim. The duty-code runs set that time: each
-takes 12 to 21 minutes, because the run must settle for 150 periods before
-its counting window and ngspice runs about five times slower per period with
-the co-simulated counter's bridges in the circuit. The other benches take 30
-to 110 s a run (`rusage` at the end of each run's log).
+`signoff run signoff/ota.toml` gates the drawn OTA on DRC (KLayout's deck and
+Magic's full rules), LVS and the extracted `ota_stability` at the four
+corners, and reruns its planted layout fault. Every whole-loop bench of
+`signoff/odedrive.toml` simulates the extracted OTA.
+
+`.ci/run` installs what it needs, builds the netlists, the OTA layout and the
+co-simulation library from source, runs `make test` and then `signoff run` on
+every configuration in `signoff/`. The last clean-clone CI
+run, with an empty HOME, took 1655 s (28 minutes) on 8 cores and ended
+SIGNOFF OPEN for the driver and SIGNOFF PASS for the OTA. The spec check took
+1247 s and the rerun of the planted bias fault 384 s. The duty-code runs set
+that time: each took 11 to 16 minutes in CI (a 361 to 531 s settle run and a
+291 to 431 s counting run, with all eight cases running side by side with
+the other benches). The other benches take 30 to 130 s a run (`rusage` at
+the end of each run's log).
+
+`benches/crossings.toml` adds the four corner crossings to the driver's
+configuration for one-off runs; `doc/corners.rst` gives their command and
+figures.
 
 ## 5. Tree
 
@@ -118,9 +148,10 @@ to 110 s a run (`rusage` at the end of each run's log).
 |---|---|
 | `cells/<cell>/` | xschem leaf cells and symbols |
 | `spice/` | top level, bench models, written start state |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench; the crossing corners |
+| `layout/` | Magic script of the OTA and its picture script |
 | `rtl/` | duty counter and its co-simulation wrapper |
 | `odedrive/` | measurement code |
 | `tests/` | pytest; `faults/` holds the planted faults |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | design review table and failure notes |
+| `doc/` | design review table, failure notes, corner crossings, layout picture |
