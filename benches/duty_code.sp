@@ -33,7 +33,7 @@ VSUP   vsrc 0 {vsupply}
 XSUP   vsrc vdd vss pvdd pvss            supply_network
 +      ivdd={start_ivdd} ipvdd={start_ipvdd} ivss={start_ivss} ipvss={start_ipvss}
 XIN    inp inn                           input_source vin={vin}
-XCLK   clk                               clock_source vhigh={vsupply}
+XCLK   clk                               clock_source fsw={fsw} vhigh={vsupply}
 XDUT   inp inn clk outp outn samp_a samp_b vdd vss pvdd pvss odedrive
 XFLT   outp outn loadp loadn             filter_receiver
 CSMPA  samp_a 0 5f

@@ -5,8 +5,9 @@
 
 The counting deck writes five wrdata files into its run folder: outp.txt
 and outn.txt (the bridge nodes of halves A and B over the counting window),
-and tclk.txt, sdo.txt and sdo_valid.txt (the counter's frame). Each node's duty is taken at
-VDD/2 crossings and must be steady within 1 ns before its code is compared.
+and tclk.txt, sdo.txt and sdo_valid.txt (the counter's frame). Each node's
+duty is taken at VDD/2 crossings and must be steady within 1 ns before its
+code is compared.
 """
 
 import argparse
