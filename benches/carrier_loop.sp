@@ -49,8 +49,12 @@ iinj  0 vx dc 0 ac 0
 * follows CTR through Rcen into Ctotal (kit copies of the carrier's six Rc
 * units, Ccar and the two comparator estimates), and the comparators and
 * bridge are linearized as the DC gain -VDD/Vpp from that centre to the
-* bridge common mode. Vpp is taken from the clocked carrier above.
-xsrv  vdd 0 outp outn vcm sy isrv cm_servo
+* bridge common mode. Vpp is taken from the clocked carrier above. The OTA
+* outputs, which the servo averages, sit at VDD/2 behind 1 kohm, about the
+* OTA's closed-loop common-mode output resistance.
+xsrv  vdd 0 outp outn vcm sy isrv vop von cm_servo
+rvop  half vop 1k
+rvon  half von 1k
 vsinj sy sx dc 0 ac 0
 vsx   sx ctrx 0
 isinj 0 sx dc 0 ac 0

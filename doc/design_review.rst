@@ -190,11 +190,14 @@ was not kept.
        and it creeps at 0.04 mV/us while half A is stuck. Half A switches
        after about 230 us.
      - high
-     - Not fixed. A servo with a 9 kHz unity gain switched half A after
-       about 50 us but failed ``driver_startup`` at tt and was not kept. The
-       duty step now counts a half stuck in any stretch longer than a period.
-     - ``pwm_loop_stability`` at four corners; listed in signoff/pending.
-     - no
+     - The servo's integrating capacitor returns to the average of the OTA
+       outputs, so CTR starts at the OTA's output common mode (24 to 27 mV
+       above VCM at ss with the extracted OTA). The follower's loads are LVT
+       pfets (offset 4.0 to 0.2 mV at ss_cold) and CINT is 10 pF. A first
+       try with a 9 kHz servo was not kept. The duty step also counts a half
+       stuck in any stretch longer than a period.
+     - ``pwm_loop_stability`` at four corners (0.149 to 0.296%).
+     - yes
    * - DR17
      - Each duty-code run took 12 to 21 minutes, because any XSPICE device
        sets trtol to 1 for the whole circuit.
@@ -243,9 +246,16 @@ was not kept.
        0.07 V and half A stays high for more than 150 us. ``driver_startup``
        reads only the load voltage, which the loop holds through half B.
      - medium
-     - Not fixed in this release.
-     - Listed in signoff/pending (``startup_servo``).
-     - no
+     - The integrator now starts at the OTA outputs' common mode (DR16), so
+       both halves switch from 35 us after the ramp at tt. Not fixed: while
+       the bridge common mode is 0.49 V high during the ramp, one side of the
+       transconductor is cut off and its 168/20 mirror diode recovers only
+       about 70 us later, so the bridge common mode then swings to 0.27 V
+       below VDD/2 and settles about 240 us after the ramp. The load voltage
+       is within 1% from 47.5 us.
+     - ``driver_startup`` at four corners (39.4 to 54.8 us); a plain 250 us
+       ramp run at tt for the common mode.
+     - yes
 
 4. Matching
 -----------

@@ -197,7 +197,7 @@ Half A stuck high at full scale, ss
    The written start also puts the triangle peak 24 mV high at ss, where Vpp
    is 0.139 VDD rather than VDD/6. The carrier (centred within 0.25 mV), the
    bridge (0.2% of duty sum) and the comparator (1.8 ns between its two
-   edges) are small parts. Not fixed; the attempts are listed below.
+   edges) are small parts. Fixed by attempt 2 below.
 
    Attempt 1: a faster servo (PI zero on the carrier's centring pole, 1 uA
    transconductor tail, sense pole at 60 kHz, buffer pair 8/8) raised the
@@ -206,6 +206,30 @@ Half A stuck high at full scale, ss
    still read 0.585% at ss_hot, and at tt the load ended 6.6% high after the
    supply ramp, because the integrator winds down during the ramp and was
    still recovering. The change was not kept.
+
+   With the extracted OTA the error is larger: in the loop at full scale
+   its output common mode sits 27.3 mV above VCM at ss_cold and 23.8 mV at
+   ss_hot (plain runs), against 10 mV for the schematic in ``ota_cm``. The
+   CMFB pair must unbalance to steer the split tail (3.14 against 2.44 uA at
+   ss_cold in the schematic), so a larger pair or mirror ratio moved it by
+   only 1 to 2 mV (``ota_cm`` runs of four variants).
+
+   Attempt 2 (kept): the servo's integrating capacitor returns to the
+   average of the OTA outputs (two strings of 6 Rc units, 2 Mohm a side)
+   instead of VSS, so CTR starts at the OTA's output common mode and the
+   integrator holds only what follows the OTA. With the return alone half A
+   still sat at 100% through the window at ss_cold, because the follower's
+   own offset (INT 4.0 mV above CTR at ss_cold, 2.2 mV at ss_hot, DC runs
+   of the cell) held CTR below the value that the loop needs (the OTA's
+   output common mode plus 0.1 mV at ss_hot, plus about 1 mV at ss_cold,
+   from 300 us runs). The follower's loads became LVT pfets 4/8, which
+   bring its drain node near CTR and its offset to +0.2 mV (ss_cold) and
+   -1.2 mV (ss_hot), and CINT went from 20 to 10 pF, because the zero of
+   CINT with the strings' 1 Mohm keeps 63.5 deg or more with the unity gain
+   near 3.5 kHz. ``pwm_loop_stability`` then reads 0.149% (tt), 0.223% (ss_cold),
+   0.296% (ss_hot) and 0.175% (ff_hot), with the halves at 98.0% and 1.95%
+   at ss_cold (``signoff sim signoff/odedrive.toml full_scale --corner C``,
+   extracted OTA, other cells schematic).
 
 Stuck half missed at the start of the window
    The duty step took periods only from the first rising crossing inside the

@@ -31,7 +31,7 @@ XOTA   VDD VSS VGP VGN VOP VON VCM IOTA ota
 XCMPA  VDD VSS VOP TRI PWM_A ICMP comparator
 XCMPB  VDD VSS VON TRI PWM_B ICMP comparator
 XCAR   VDD VSS CLK TRI CTR ICAR carrier
-XSRV   VDD VSS OUTP OUTN VCM CTR ISRV cm_servo
+XSRV   VDD VSS OUTP OUTN VCM CTR ISRV VOP VON cm_servo
 XBIAS  VDD VSS VCM IOTA ICMP ICAR ISRV bias
 
 * ----------------------------------------------------------------------------

@@ -23,7 +23,8 @@ leaf cell under `cells/`; `spice/odedrive.spice` wires them.
  INN ──Rin──┬── VGN ─┘        └─ VON ──► comparator B ─► driver B ─► bridge B ─► OUTN ─ L ─┴─┘
  OUTP ──Rf──┘      Cint from VGP to VON and from VGN to VOP
  CLK 450 kHz ─► carrier: TRI on the (-) inputs of both comparators, Vpp = VDD/6
- OUTP, OUTN ─► cm_servo ─► CTR, the return of the carrier's centring resistor
+ OUTP, OUTN ─► cm_servo ─► CTR, the return of the carrier's centring resistor,
+ VOP, VON ──►            which rides on the OTA outputs' common mode
  bias (beta multiplier) ─► ota, comparators, carrier, cm_servo; VCM = VDD/2
  decap ─► VDD and PVDD
  OUTP, OUTN ─► sampler ─► SAMP_A, SAMP_B ─► duty_counter (TCLK = 2049/16 fsw) ─► sdo
