@@ -12,16 +12,16 @@ duty_code count: whole driver, samplers and counter through d_cosim
 * sources.
 *
 * The settle run's looser tolerance places the edges up to a few ns apart
-* from this run's. In a trtol = 1 run from the settled state at ss_hot and
-* 0.1 V in, the high times moved by 1.2 ns over the first 16 periods and by
-* under 0.7 ns over the next 16, so TCLK and the saved window start 16
-* periods in. TCLK then runs at exactly 2049/16 times the switching
-* frequency, so the edges walk across the clock phase.
+* from this run's, and the servo then takes the difference back. With the
+* window 16 periods in, the high times fell by 1.2 ns across it at ss_cold
+* and 0.1 V in, so TCLK and the saved window start 32 periods in. TCLK then
+* runs at exactly 2049/16 times the switching frequency, so the edges walk
+* across the clock phase.
 .param vsupply={vdd}
 .param fsw=450k
 .param tsw={1 / fsw}
 .param ttclk={tsw * 16 / 2049}
-.param tclk0={16 * tsw}
+.param tclk0={32 * tsw}
 .param ten={tclk0 + 2.25 * ttclk}
 .param tstop={tclk0 + 2090 * ttclk}
 .include $ROOT/spice/odedrive.spice

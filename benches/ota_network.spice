@@ -54,6 +54,11 @@ xccn ln vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcip vgp ln sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 xcin vgn lp sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 
+* load: the servo's averaging units; its integrator capacitor on AVG goes
+* to a current-driven node and carries no current of its own
+xavp lp avg vss sky130_fd_pr__res_high_po W=0.35 L=342
+xavn ln avg vss sky130_fd_pr__res_high_po W=0.35 L=342
+
 * input: 100 ohm per side at vicm common mode
 vcmin icm 0 {vicm}
 vinp inp0 icm dc {vid/2} ac 0

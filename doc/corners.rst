@@ -10,6 +10,14 @@ crossing corners of ``benches/crossings.toml``:
 
 ``signoff sim benches/crossings.toml ota_loop ota_cm comparator_delay carrier_wave carrier_loop bias_check sampler full_scale startup --corner CORNER``
 
+After the servo's integrator was returned to the OTA outputs' common mode,
+the benches that the servo bears on were run again at the four crossings,
+now with the extracted OTA, as in every whole-driver run:
+
+``signoff sim benches/crossings.toml carrier_loop full_scale startup --corner ss_low_cold_rc_low,ff_low_hot_rc_low,ss_high_cold_rc_high,ff_high_hot_rc_high``
+
+The rows marked (servo) in the table below come from that second run.
+
 1. Corners
 ----------
 
@@ -98,44 +106,48 @@ missed row is marked.
      - 82.9
      - 83.4
      - 83.7
-   * - servo loop margin, deg (60)
-     - 76.1
-     - 74.8
-     - 69.3
-     - 67.2
-   * - bias settle after the ramp, us (10)
-     - 1.0
+   * - servo loop margin, deg (60) (servo)
+     - 71.4
+     - 71.0
+     - 64.3
+     - 63.4
+   * - bias settle after the ramp, us (10) (servo)
      - 0
-     - 1.0
-     - 1.0
+     - 0.14
+     - 0
+     - 0
    * - sampler trip error, mV (100)
      - 0.2
      - 51.2
      - 46.8
      - 6.5
-   * - full-scale output, V (1.426)
-     - 1.4554
-     - 1.4535
+   * - full-scale output, V (1.426) (servo)
+     - 1.4568
+     - 1.4536
      - 1.4539
      - 1.4540
-   * - full-scale duties A / B, %
-     - 100 / 3.90
-     - 98.64 / 2.73
-     - 90.41 / 12.43
-     - 88.96 / 10.84
-   * - duty step, % of period (0.5)
+   * - full-scale duties A / B, % (servo)
+     - 100 / 3.83
+     - 97.21 / 1.24
+     - 88.85 / 10.89
+     - 89.50 / 11.41
+   * - duty step, % of period (0.5) (servo)
      - 100, missed
-     - 0.19
-     - 0.12
-     - 0.40
-   * - driver start-up, us (200)
-     - 44.8
-     - 48.0
-     - 93.3
-     - 81.8
+     - 0.18
+     - 0.16
+     - 0.22
+   * - driver start-up, us (200) (servo)
+     - 42.0
+     - 27.6
+     - 55.0
+     - 63.0
 
-At ss_low_cold_rc_low half A stays high at full scale, as it does at ss_cold
-and ss_hot, and for the same cause (failure notes, half A stuck high at
-full scale). The case is listed in signoff/pending. At ff_high_hot_rc_high
-the duty step of 0.40% is the closest to its limit of any met case, because
-the triangle is smallest there. Every other figure meets its row or budget.
+At ss_low_cold_rc_low half A stays high through the window. Unlike ss_cold
+and ss_hot, the cause here is the short pulse itself. A plain 300 us run at
+this crossing settles with CTR 15 mV above the OTA outputs' common mode and
+the halves near 98.0% and 2.3%, but half A's low pulse of about 44 ns is
+still lost in about one period of five, so two periods merge and the duty
+step reads a whole period. The triangle's larger swing (0.233 VDD) with its
+6.4% droop leaves the comparator only about 7.5 mV of overdrive at that
+pulse at -20 C (an estimate from the triangle's slope, not a run). The case is listed in signoff/pending. Every other figure
+meets its row or budget.

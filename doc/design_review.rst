@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second review of the plan
-added three cases. The table below keeps each failing case, its severity,
+added three cases. A later change to the servo had its own review. The table below keeps each failing case, its severity,
 the fix taken and the test or run that covers it. The column "now" says
 whether that test runs in this release (schematic, typical corner unless
 named) or waits for the corner and layout work.
@@ -192,11 +192,11 @@ was not kept.
      - high
      - The servo's integrating capacitor returns to the average of the OTA
        outputs, so CTR starts at the OTA's output common mode (24 to 27 mV
-       above VCM at ss with the extracted OTA). The follower's loads are LVT
-       pfets (offset 4.0 to 0.2 mV at ss_cold) and CINT is 10 pF. A first
-       try with a 9 kHz servo was not kept. The duty step also counts a half
-       stuck in any stretch longer than a period.
-     - ``pwm_loop_stability`` at four corners (0.149 to 0.296%).
+       above VCM at ss with the extracted OTA), through one Rc unit a side.
+       The follower's loads are LVT pfets (offset 4.0 to 0.2 mV at
+       ss_cold). A first try with a 9 kHz servo was not kept. The duty step
+       also counts a half stuck in any stretch longer than a period.
+     - ``pwm_loop_stability`` at four corners (0.154 to 0.407%).
      - yes
    * - DR17
      - Each duty-code run took 12 to 21 minutes, because any XSPICE device
@@ -232,7 +232,7 @@ was not kept.
      - medium
      - An own row in the driver's configuration holds the bridge common
        mode within 0.1% of VDD at ss_cold with the source 3% above the sink.
-     - ``servo_hold`` row at ss_cold (0.012% on the schematic).
+     - ``servo_hold`` row at ss_cold (-0.039% with the extracted OTA).
      - yes
    * - DR21
      - ``make sim`` ran for up to 21 minutes and printed nothing.
@@ -257,7 +257,81 @@ was not kept.
        ramp run at tt for the common mode.
      - yes
 
-4. Matching
+4. Review of the servo change
+----------------------------
+
+Returning the servo's integrating capacitor to the OTA outputs' average
+(DR16) changes the plan's servo, so the change was reviewed on its own
+against the specification, with the servo as first drawn (strings of 6 Rc
+units a side, 20 pF, standard pfet follower loads). The servo as built has
+one Rc unit a side. Its 667 kohm across the OTA outputs is now part of the
+OTA benches' network, and ``ota_stability`` reads 72.3 deg at ff_hot with
+it (72.1 deg without). The reviewer simulated the cells with the extracted
+OTA in decks of its own. It found the servo loop at 83.6 to 86.0 deg with
+the new zero, the OTA's loops moved by under 0.5 deg by the 4 Mohm load,
+the new path from the bridge common mode through the OTA back to CTR at
+about -34 dB and negative, 10 kHz supply ripple at the load unchanged
+(47.9 against 48.4 dB at tt), and string mismatch worth 0.19 mV at CTR at
+full scale. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - SR1
+     - At full scale and 1.62 V the integrator still had to move 4.9 mV
+       (ss_cold) and 2.3 mV (ss_hot), about the follower's offset, at
+       0.036 mV/us while a half is stuck. Half A dropped pulses until 116 us
+       at ss_cold, and the duty step read 0.87% at ss_hot.
+     - high
+     - LVT pfet 4/8 follower loads (offset 0.2 mV at ss_cold, -1.2 mV at
+       ss_hot). With CINT at 10 pF the row was met, but the duty-code window
+       rang (failure notes), so the strings became one Rc unit a side
+       (AVG at 167 kohm) with CINT at 20 pF, 71.0 deg or more.
+     - ``pwm_loop_stability`` at four corners (0.154 to 0.407%);
+       ``carrier_servo_stability``.
+     - yes
+   * - SR2
+     - After the supply ramp the transconductor's mirror nodes, starting at
+       the rails with about 0.1 uA into 8 to 25 pF of gate, can only source
+       for 150 to 200 us. The bridge common mode reaches -200 mV (tt) and
+       -179 mV (ss_cold) and is still off at 300 us.
+     - medium
+     - Not fixed (DR22). A matched bleed into both mirror inputs or a
+       start-up short across CINT would do it.
+     - A plain 250 us ramp run at tt; ``driver_startup`` reads only the
+       load.
+     - no
+   * - SR3
+     - ``servo_hold`` wrote INT from the old servo's held state and no AVG.
+     - low
+     - The held state was retaken from a 600 us run with the new servo,
+       AVG included.
+     - ``servo_hold`` row at ss_cold (-0.039%).
+     - yes
+   * - SR4
+     - The 56 mV of output common-mode ripple quoted for the review was
+       mostly sub-ns ground bounce at the bridge edges. The steady ripple
+       is 3.4 to 4.6 mV peak to peak at ss_cold.
+     - low
+     - None needed. The figure is not quoted elsewhere.
+     - Review runs.
+     - yes
+   * - SR5
+     - For the first 25 us of the ramp INT and CTR ride the railed OTA
+       outputs, and INT sits 0.26 V above the supply at 1 us.
+     - low
+     - None. The junction current is negligible and it ends by 25 us.
+     - Review runs.
+     - yes
+
+5. Matching
 -----------
 
 Matching sets three figures beyond the offset row.
@@ -277,10 +351,16 @@ Matching sets three figures beyond the offset row.
      - Under 0.01% of the period for a 0.1 V shift, against 0.2%.
    * - Carrier source against sink
      - ``servo_hold`` with the source 3% above the sink at ss_cold.
-     - 0.012% of VDD common-mode error (own row).
+     - -0.039% of VDD common-mode error (own row, extracted OTA).
    * - Comparators' offset against the servo
-     - No fixed-seed run was made in this release. The mean offset of the two
-       comparators adds to the systematic error of DR16, which the servo must
-       absorb before half A switches at full scale, so it cannot be argued
-       away.
-     - Not shown; listed in signoff/pending.
+     - ``signoff sim benches/mismatch.toml full_scale --corner
+       ss_cold,ss_hot`` draws every device's mismatch (comparators, carrier,
+       servo, OTA) over five seeds. In 8 of the 10 runs one half stays at 0 or
+       100% through the 36 periods from the written state. The largest part
+       is the carrier's source against its sink through Rcen (the triangle's
+       mean 23 mV above CTR in seed 1 at ss_cold), not the comparators. Plain
+       400 us runs of seed 1 at ss_cold and seed 2 at ss_hot settle with both
+       halves switching (98.5% and 2.0%, 98.5% and 1.9%) after 230 and
+       125 us, once CTR has moved by 20 and 8 mV.
+     - Met in the settled state. A full-scale run with mismatch must start
+       from a settled servo.

@@ -143,6 +143,30 @@ Start-up bias current read as a constant
    the device saves, so ``@m...[id]`` returned the device's final value. Fix:
    the save is given again after ``reset``.
 
+Planted fault too slow for CI
+   The planted bias fault (the core resistor entered as 1.41/14 for
+   1.41/140) was caught by ``quiescent``, but with the new servo its faulted
+   run took 963 s in CI (384 s before), which alone put CI at 40 minutes.
+   With twenty times its bias the loop chatters and the step falls to about
+   0.4 ns. Fix: the planted circuit fault is now the carrier's Miller
+   capacitor entered as 2.2 x 2.2 um for 22 x 22 um, which
+   ``carrier_stability`` catches at every corner (-19.8 to -4.3 deg) in
+   about a minute.
+
+Duty-code window drifting after the servo change
+   In CI the duty-code run at ss_cold and 0.1 V was refused as unsteady: both
+   halves' high times fell by 1.2 ns across the counting window (spread
+   1.54 ns). The settle run's edges jitter by up to 8 ns from period to
+   period at trtol 7, and the servo with CINT at 10 pF and AVG at 1 Mohm
+   was still taking back the handed-over difference 16 periods into the
+   counting run. Handing the integrator and sense node over at their means
+   over the last 32 clock edges made every case worse (spread 1.31 to
+   2.51 ns), because INT rides on the OTA outputs' ripple through AVG, so
+   its mean no longer matched the handed-over AVG. Starting the window 32
+   periods in left a ring of about 30 kHz (spread 1.20 ns), which the
+   strings' 1 Mohm put into the servo loop at -8 to -9 dB. Fix: one Rc unit
+   a side and CINT at 20 pF (attempt 2 above), and the window 32 periods in.
+
 Duty counter and sampler
 ------------------------
 
@@ -215,21 +239,50 @@ Half A stuck high at full scale, ss
    only 1 to 2 mV (``ota_cm`` runs of four variants).
 
    Attempt 2 (kept): the servo's integrating capacitor returns to the
-   average of the OTA outputs (two strings of 6 Rc units, 2 Mohm a side)
-   instead of VSS, so CTR starts at the OTA's output common mode and the
-   integrator holds only what follows the OTA. With the return alone half A
-   still sat at 100% through the window at ss_cold, because the follower's
-   own offset (INT 4.0 mV above CTR at ss_cold, 2.2 mV at ss_hot, DC runs
-   of the cell) held CTR below the value that the loop needs (the OTA's
-   output common mode plus 0.1 mV at ss_hot, plus about 1 mV at ss_cold,
-   from 300 us runs). The follower's loads became LVT pfets 4/8, which
-   bring its drain node near CTR and its offset to +0.2 mV (ss_cold) and
-   -1.2 mV (ss_hot), and CINT went from 20 to 10 pF, because the zero of
-   CINT with the strings' 1 Mohm keeps 63.5 deg or more with the unity gain
-   near 3.5 kHz. ``pwm_loop_stability`` then reads 0.149% (tt), 0.223% (ss_cold),
-   0.296% (ss_hot) and 0.175% (ff_hot), with the halves at 98.0% and 1.95%
-   at ss_cold (``signoff sim signoff/odedrive.toml full_scale --corner C``,
+   average of the OTA outputs instead of VSS, so CTR starts at the OTA's
+   output common mode and the integrator holds only what follows the OTA.
+   With strings of 6 Rc units a side (AVG at 1 Mohm) and the old follower,
+   half A still sat at 100% through the window at ss_cold, because the
+   follower's own offset (INT 4.0 mV above CTR at ss_cold, 2.2 mV at ss_hot,
+   DC runs of the cell) held CTR below the value that the loop needs (the
+   OTA's output common mode plus 0.1 mV at ss_hot, plus about 1 mV at
+   ss_cold, from 300 us runs). The follower's loads became LVT pfets 4/8,
+   which bring its drain node near CTR and its offset to +0.2 mV (ss_cold)
+   and -1.2 mV (ss_hot). With CINT at 10 pF that met the row at every
+   corner (0.149 to 0.296%), but the strings' 1 Mohm then left the servo
+   loop at -8 to -9 dB above its zero, and the duty-code windows rang at
+   about 30 kHz (below). The strings are now one Rc unit a side (AVG at
+   167 kohm) and CINT is 20 pF again. ``pwm_loop_stability`` reads 0.201%
+   (tt), 0.407% (ss_cold), 0.185% (ss_hot) and 0.154% (ff_hot), with the
+   halves at 98.4% and 2.4% at ss_cold, and the servo loop keeps 71.0 deg
+   or more (``signoff sim signoff/odedrive.toml carrier_loop full_scale``,
    extracted OTA, other cells schematic).
+
+Servo integrator at 0 V after power-up
+   In a 200 us supply ramp run at tt INT started at 0 V with its capacitor
+   to VSS and climbed at under 1 mV/us, so at 200 us CTR was
+   still 0.58 V below VCM, half A sat at 100% and half B near 57%. The load
+   voltage was right, so ``driver_startup`` passed. Fix: the capacitor
+   returns to the OTA outputs' average (attempt 2 above), and both halves
+   switch from 35 us after the ramp. The bridge common mode then still swings
+   to 0.27 V below VDD/2 and settles about 240 us after the ramp, because
+   the transconductor's 168/20 mirror diode on the side that the 0.49 V
+   common-mode error cut off recovers only after about 70 us. Not fixed.
+
+One half held off by mismatch at full scale
+   With five mismatch seeds at ss_cold and ss_hot, 8 of 10 ``full_scale``
+   runs kept half B at 0% through the window. Cause: the carrier's source
+   against its sink puts the triangle's mean up to 23 mV above CTR through
+   Rcen, and the servo, starting from the written state, needs 125 to 230 us
+   to take that up. Plain 400 us runs of two such seeds settle with both
+   halves switching. Not fixed in the bench, which starts from a written
+   state without mismatch.
+
+Short pulse lost at the ss, low-supply, cold crossing
+   At ss, 1.62 V, -20 C with res and cap low, a 300 us run settles with the
+   halves near 98.0% and 2.3%, but half A's low pulse of about 44 ns is lost
+   in about one period of five, so the duty step reads a whole period. Not
+   fixed; listed in signoff/pending.
 
 Stuck half missed at the start of the window
    The duty step took periods only from the first rising crossing inside the

@@ -7,7 +7,7 @@ E {}
 T {cm_servo: bridge common mode against VCM, integrated onto CTR} -200 -760 0 0 0.4 0.4 {}
 T {sense, pole near 30 kHz} 0 -720 0 0 0.3 0.3 {}
 T {OTA output common mode} 1500 -720 0 0 0.3 0.3 {}
-T {6 Rc units a side, 2 Mohm each: 4 Mohm across the OTA outputs, zero with CINT near 8 kHz} 1580 -690 0 0 0.15 0.15 {}
+T {one Rc unit a side, 333 kohm: AVG at 167 kohm keeps the servo's gain above its crossover as low as with CINT on VSS} 1580 -690 0 0 0.15 0.15 {}
 T {3 Rc units a side, 1 Mohm each} 80 -630 0 0 0.15 0.15 {}
 T {73 x 73: 10.7 pF on 0.5 Mohm, pole 30 kHz} 1280 -630 0 0 0.15 0.15 {}
 T {bias} 0 -480 0 0 0.3 0.3 {}
@@ -20,7 +20,7 @@ T {LVT 48/8 in 8 um fingers: 0.28 mV sigma each for the 0.1% offset budget, weak
 T {12 fingers of 14/20 for the 0.1% offset budget, the largest that keeps the 68 deg servo margin at ss_hot} 1100 -390 0 0 0.15 0.15 {}
 T {A: one finger, 1/12 of a side. B: four fingers, 1/3. Cascodes in 4/8 fingers at one current density, so A and B copies see one drain voltage} 1700 -490 0 0 0.15 0.15 {}
 T {B: 4 to 1 in 14/20 fingers at 33 nA, so PF stays a fast node; wide-swing cascode on NB} 2000 -110 0 0 0.15 0.15 {}
-T {70.7 x 70.7: 10 pF, unity gain near 3.5 kHz with 42 nS and VDD/Vpp = 6. Returned to AVG, so CTR starts at the OTA's output common mode and INT holds only what follows the OTA} 2280 -310 0 0 0.15 0.15 {}
+T {100 x 100: 20 pF, unity gain near 2 kHz with 42 nS and VDD/Vpp = 6. Returned to AVG, so CTR starts at the OTA's output common mode and INT holds only what follows the OTA} 2280 -310 0 0 0.15 0.15 {}
 T {buffer: carries the Rcen current so that INT sees none} 0 -60 0 0 0.3 0.3 {}
 T {LVT 4/2: 0.5 uA each, tail at 0.24 V at 1.62 V ss_cold} 100 50 0 0 0.15 0.15 {}
 T {LVT pfet 4/8 loads: UD sits near CTR, so the follower's systematic offset is +0.2 mV at ss_cold and -1.2 mV at ss_hot (2/2 standard pfets gave 4.0 and 2.2 mV)} 100 -30 0 0 0.15 0.15 {}
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 1660 -130 0 1 {name=l105 sig_type=std_logic lab=NOS}
 C {devices/lab_pin.sym} 1660 -70 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l107 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 1660 -100 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CINT model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CINT model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -330 0 1 {name=l109 sig_type=std_logic lab=INT}
 C {devices/lab_pin.sym} 2240 -270 0 1 {name=l110 sig_type=std_logic lab=AVG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 60 0 0 {name=MU1
@@ -408,53 +408,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -650 0 1 {name=l300 sig_type=std_logic lab=VOP}
-C {devices/lab_pin.sym} 1500 -590 0 1 {name=l301 sig_type=std_logic lab=AP1}
+C {devices/lab_pin.sym} 1500 -590 0 1 {name=l301 sig_type=std_logic lab=AVG}
 C {devices/lab_pin.sym} 1480 -620 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1640 -620 0 0 {name=RAP2
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1640 -650 0 1 {name=l303 sig_type=std_logic lab=AP1}
-C {devices/lab_pin.sym} 1640 -590 0 1 {name=l304 sig_type=std_logic lab=AP2}
-C {devices/lab_pin.sym} 1620 -620 0 0 {name=l305 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1780 -620 0 0 {name=RAP3
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1780 -650 0 1 {name=l306 sig_type=std_logic lab=AP2}
-C {devices/lab_pin.sym} 1780 -590 0 1 {name=l307 sig_type=std_logic lab=AP3}
-C {devices/lab_pin.sym} 1760 -620 0 0 {name=l308 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1920 -620 0 0 {name=RAP4
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1920 -650 0 1 {name=l309 sig_type=std_logic lab=AP3}
-C {devices/lab_pin.sym} 1920 -590 0 1 {name=l310 sig_type=std_logic lab=AP4}
-C {devices/lab_pin.sym} 1900 -620 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2060 -620 0 0 {name=RAP5
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2060 -650 0 1 {name=l312 sig_type=std_logic lab=AP4}
-C {devices/lab_pin.sym} 2060 -590 0 1 {name=l313 sig_type=std_logic lab=AP5}
-C {devices/lab_pin.sym} 2040 -620 0 0 {name=l314 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2200 -620 0 0 {name=RAP6
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2200 -650 0 1 {name=l315 sig_type=std_logic lab=AP5}
-C {devices/lab_pin.sym} 2200 -590 0 1 {name=l316 sig_type=std_logic lab=AVG}
-C {devices/lab_pin.sym} 2180 -620 0 0 {name=l317 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2500 -620 0 0 {name=RAN1
 W=0.35
 L=342
@@ -462,50 +417,5 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2500 -650 0 1 {name=l318 sig_type=std_logic lab=VON}
-C {devices/lab_pin.sym} 2500 -590 0 1 {name=l319 sig_type=std_logic lab=AN1}
+C {devices/lab_pin.sym} 2500 -590 0 1 {name=l319 sig_type=std_logic lab=AVG}
 C {devices/lab_pin.sym} 2480 -620 0 0 {name=l320 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2640 -620 0 0 {name=RAN2
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2640 -650 0 1 {name=l321 sig_type=std_logic lab=AN1}
-C {devices/lab_pin.sym} 2640 -590 0 1 {name=l322 sig_type=std_logic lab=AN2}
-C {devices/lab_pin.sym} 2620 -620 0 0 {name=l323 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2780 -620 0 0 {name=RAN3
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2780 -650 0 1 {name=l324 sig_type=std_logic lab=AN2}
-C {devices/lab_pin.sym} 2780 -590 0 1 {name=l325 sig_type=std_logic lab=AN3}
-C {devices/lab_pin.sym} 2760 -620 0 0 {name=l326 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2920 -620 0 0 {name=RAN4
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2920 -650 0 1 {name=l327 sig_type=std_logic lab=AN3}
-C {devices/lab_pin.sym} 2920 -590 0 1 {name=l328 sig_type=std_logic lab=AN4}
-C {devices/lab_pin.sym} 2900 -620 0 0 {name=l329 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3060 -620 0 0 {name=RAN5
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3060 -650 0 1 {name=l330 sig_type=std_logic lab=AN4}
-C {devices/lab_pin.sym} 3060 -590 0 1 {name=l331 sig_type=std_logic lab=AN5}
-C {devices/lab_pin.sym} 3040 -620 0 0 {name=l332 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 -620 0 0 {name=RAN6
-W=0.35
-L=342
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3200 -650 0 1 {name=l333 sig_type=std_logic lab=AN5}
-C {devices/lab_pin.sym} 3200 -590 0 1 {name=l334 sig_type=std_logic lab=AVG}
-C {devices/lab_pin.sym} 3180 -620 0 0 {name=l335 sig_type=std_logic lab=VSS}

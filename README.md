@@ -68,12 +68,12 @@ signoff/ota.toml` on the extracted OTA alone. The model is not built.
 The output noise is an estimate from .noise of the linearized loop, because
 ngspice has no periodic noise analysis. The rows that are not met, and every
 part not built yet, are listed with their reasons in `signoff/pending`, which
-CI prints. At 0.5 V in and 1.62 V half A stays high through the full-scale
-window at ss_cold and ss_hot. The load voltage is right because the loop
-regulates through half B alone, while the common-mode servo is still
-absorbing about 12 mV of systematic common-mode error at the triangle
-(doc/failures.rst). The one-off runs at the corner crossings are in
-doc/corners.rst.
+CI prints. The common-mode servo's integrator rides on the average of the
+OTA outputs, so the carrier's centre starts at the OTA's output common mode
+and at full scale both halves switch in every period from the written state
+at all four corners (doc/failures.rst, half A stuck high at full scale). The
+one-off runs at the corner crossings are in doc/corners.rst, and the
+full-scale runs with mismatch seeds in doc/design_review.rst (section 5).
 
 ## 3. Getting started
 
@@ -119,7 +119,7 @@ and nulling resistors are mirrored.
 The project is signed off by the `signoff` command, which is required and is
 installed on the machine image: `signoff run signoff/odedrive.toml` runs every
 bench at the four corners of the limits file, with 20 mismatch seeds for the
-offset row, and reruns the planted fault. Only a last line of SIGNOFF PASS
+offset row, and reruns the planted carrier fault. Only a last line of SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed is in
 `signoff/pending`.
 
