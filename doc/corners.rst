@@ -107,13 +107,13 @@ missed row is marked.
      - 83.4
      - 83.7
    * - servo loop margin, deg (60) (servo)
-     - 71.4
-     - 71.0
-     - 64.3
-     - 63.4
+     - 77.6
+     - 76.7
+     - 71.8
+     - 70.3
    * - bias settle after the ramp, us (10) (servo)
      - 0
-     - 0.14
+     - 0.15
      - 0
      - 0
    * - sampler trip error, mV (100)
@@ -122,29 +122,30 @@ missed row is marked.
      - 46.8
      - 6.5
    * - full-scale output, V (1.426) (servo)
-     - 1.4568
-     - 1.4536
+     - 1.4557
+     - 1.4538
      - 1.4539
      - 1.4540
    * - full-scale duties A / B, % (servo)
-     - 100 / 3.83
-     - 97.21 / 1.24
-     - 88.85 / 10.89
-     - 89.50 / 11.41
+     - 100 / 3.89
+     - 97.51 / 1.57
+     - 88.54 / 10.58
+     - 88.27 / 10.17
    * - duty step, % of period (0.5) (servo)
      - 100, missed
-     - 0.18
-     - 0.16
-     - 0.22
+     - 0.11
+     - 0.12
+     - 0.20
    * - driver start-up, us (200) (servo)
-     - 42.0
-     - 27.6
-     - 55.0
-     - 63.0
+     - 42.7
+     - 27.2
+     - 54.9
+     - 62.7
 
 At ss_low_cold_rc_low half A stays high through the window. Unlike ss_cold
 and ss_hot, the cause here is the short pulse itself. A plain 300 us run at
-this crossing settles with CTR 15 mV above the OTA outputs' common mode and
+this crossing (with the servo's strings at 1 Mohm and CINT at 10 pF, an
+intermediate version) settles with CTR 15 mV above the OTA outputs' common mode and
 the halves near 98.0% and 2.3%, but half A's low pulse of about 44 ns is
 still lost in about one period of five, so two periods merge and the duty
 step reads a whole period. The triangle's larger swing (0.233 VDD) with its

@@ -211,13 +211,15 @@ was not kept.
      - No code was read at ss_hot 0.1 V and ff_hot 0 V, because the duty
        moved 1.0 to 1.6 ns over the window.
      - high
-     - 400 settle periods, 16 periods at the counting tolerance before the
+     - 400 settle periods, 32 periods at the counting tolerance before the
        window, and the filter's common mode set to its mean at the hand-over.
-       With the extracted OTA all eight cases are steady and met (worst
-       error 0.051%). With the schematic OTA ss_cold at 0 V spread by
-       1.24 ns, so the margin is thin there.
-     - ``duty_code`` rows at four corners and both inputs.
-     - yes
+       With the extracted OTA and the first servo all eight cases were
+       steady and met (worst error 0.051%). Since the servo rides on the
+       OTA outputs (DR16) the window at ss_cold and 0.1 V spreads by 1.16 ns
+       and is refused; three attempts are in the failure notes.
+     - ``duty_code`` rows at four corners and both inputs; listed in
+       signoff/pending.
+     - no
    * - DR19
      - ``supply_ripple_10k`` fell to 23.3 dB at ff_hot. With no ripple on
        the supply the same window read 3.4 mV at 10 kHz, so the start
@@ -250,11 +252,11 @@ was not kept.
        both halves switch from 35 us after the ramp at tt. Not fixed: while
        the bridge common mode is 0.49 V high during the ramp, one side of the
        transconductor is cut off and its 168/20 mirror diode recovers only
-       about 70 us later, so the bridge common mode then swings to 0.27 V
-       below VDD/2 and settles about 240 us after the ramp. The load voltage
-       is within 1% from 47.5 us.
-     - ``driver_startup`` at four corners (39.4 to 54.8 us); a plain 250 us
-       ramp run at tt for the common mode.
+       about 70 us later, so the bridge common mode then swings to 0.19 V
+       below VDD/2 at 160 us and is still 0.10 V below at 230 us. The load
+       voltage is within 1% from 47.2 us.
+     - ``driver_startup`` at four corners; a plain 250 us ramp run at tt
+       for the common mode.
      - yes
 
 4. Review of the servo change
@@ -292,8 +294,9 @@ full scale. Its findings are listed below.
      - high
      - LVT pfet 4/8 follower loads (offset 0.2 mV at ss_cold, -1.2 mV at
        ss_hot). With CINT at 10 pF the row was met, but the duty-code window
-       rang (failure notes), so the strings became one Rc unit a side
-       (AVG at 167 kohm) with CINT at 20 pF, 71.0 deg or more.
+       at ss_cold and 0.1 V became unsteady, so the strings became one Rc
+       unit a side (AVG at 167 kohm) with CINT at 20 pF, 71.0 deg or more.
+       That window is still unsteady (DR18).
      - ``pwm_loop_stability`` at four corners (0.154 to 0.407%);
        ``carrier_servo_stability``.
      - yes
@@ -355,7 +358,8 @@ Matching sets three figures beyond the offset row.
    * - Comparators' offset against the servo
      - ``signoff sim benches/mismatch.toml full_scale --corner
        ss_cold,ss_hot`` draws every device's mismatch (comparators, carrier,
-       servo, OTA) over five seeds. In 8 of the 10 runs one half stays at 0 or
+       servo, OTA) over five seeds, run with the intermediate servo (CINT
+       10 pF, strings at 1 Mohm). In 8 of the 10 runs one half stays at 0 or
        100% through the 36 periods from the written state. The largest part
        is the carrier's source against its sink through Rcen (the triangle's
        mean 23 mV above CTR in seed 1 at ss_cold), not the comparators. Plain
@@ -363,4 +367,5 @@ Matching sets three figures beyond the offset row.
        halves switching (98.5% and 2.0%, 98.5% and 1.9%) after 230 and
        125 us, once CTR has moved by 20 and 8 mV.
      - Met in the settled state. A full-scale run with mismatch must start
-       from a settled servo.
+       from a settled servo. The servo as built is about half as fast, so it
+       takes longer; not rerun.

@@ -153,19 +153,33 @@ Planted fault too slow for CI
    ``carrier_stability`` catches at every corner (-19.8 to -4.3 deg) in
    about a minute.
 
-Duty-code window drifting after the servo change
+Duty-code window unsteady at ss_cold and 0.1 V after the servo change
    In CI the duty-code run at ss_cold and 0.1 V was refused as unsteady: both
    halves' high times fell by 1.2 ns across the counting window (spread
-   1.54 ns). The settle run's edges jitter by up to 8 ns from period to
-   period at trtol 7, and the servo with CINT at 10 pF and AVG at 1 Mohm
-   was still taking back the handed-over difference 16 periods into the
-   counting run. Handing the integrator and sense node over at their means
-   over the last 32 clock edges made every case worse (spread 1.31 to
-   2.51 ns), because INT rides on the OTA outputs' ripple through AVG, so
-   its mean no longer matched the handed-over AVG. Starting the window 32
-   periods in left a ring of about 30 kHz (spread 1.20 ns), which the
-   strings' 1 Mohm put into the servo loop at -8 to -9 dB. Fix: one Rc unit
-   a side and CINT at 20 pF (attempt 2 above), and the window 32 periods in.
+   1.54 ns), with CINT at 10 pF and the strings at 1 Mohm. Before the servo
+   change the same case was steady. The settle run's edges jitter by up to
+   8 ns from period to period at trtol 7, and the servo was still taking back
+   the handed-over difference in the window. Not fixed; the row stands in
+   signoff/pending. The attempts:
+
+   Attempt 1: the integrator and sense node handed over at their means over
+   the last 32 clock edges. Every case got worse (spread 1.31 to 2.51 ns),
+   because INT rides on the OTA outputs' ripple through AVG, so its mean no
+   longer matched the handed-over AVG. Not kept.
+
+   Attempt 2: TCLK and the window 32 periods into the counting run. The
+   spread at ss_cold and 0.1 V fell to 1.20 ns, now a ring of about 30 kHz,
+   and the seven other cases were steady (0.37 to 0.76 ns). Kept.
+
+   Attempt 3: strings of one Rc unit a side (AVG at 167 kohm) and CINT at
+   20 pF, which takes the servo loop above its crossover back to the old
+   servo's level. The spread read 1.16 ns (``signoff sim
+   signoff/odedrive.toml duty_code --corner ss_cold,ff_hot``). Kept, because
+   ``pwm_loop_stability`` still holds with it. The same runs met ss_cold at
+   0 V and ff_hot at both inputs (worst error 0.0256%). One counting run at
+   ff_hot and 0 V, with CINT at 10 pF, and one at ss_hot and 0.1 V in CI
+   stopped on a time step too small at the supply network's inductor node;
+   their reruns went through.
 
 Duty counter and sampler
 ------------------------
@@ -249,9 +263,8 @@ Half A stuck high at full scale, ss
    ss_cold, from 300 us runs). The follower's loads became LVT pfets 4/8,
    which bring its drain node near CTR and its offset to +0.2 mV (ss_cold)
    and -1.2 mV (ss_hot). With CINT at 10 pF that met the row at every
-   corner (0.149 to 0.296%), but the strings' 1 Mohm then left the servo
-   loop at -8 to -9 dB above its zero, and the duty-code windows rang at
-   about 30 kHz (below). The strings are now one Rc unit a side (AVG at
+   corner (0.149 to 0.296%), but the duty-code window at ss_cold and 0.1 V
+   became unsteady (below). The strings are now one Rc unit a side (AVG at
    167 kohm) and CINT is 20 pF again. ``pwm_loop_stability`` reads 0.201%
    (tt), 0.407% (ss_cold), 0.185% (ss_hot) and 0.154% (ff_hot), with the
    halves at 98.4% and 2.4% at ss_cold, and the servo loop keeps 71.0 deg
@@ -265,13 +278,14 @@ Servo integrator at 0 V after power-up
    voltage was right, so ``driver_startup`` passed. Fix: the capacitor
    returns to the OTA outputs' average (attempt 2 above), and both halves
    switch from 35 us after the ramp. The bridge common mode then still swings
-   to 0.27 V below VDD/2 and settles about 240 us after the ramp, because
+   to 0.19 V below VDD/2 at 160 us and is 0.10 V below at 230 us, because
    the transconductor's 168/20 mirror diode on the side that the 0.49 V
    common-mode error cut off recovers only after about 70 us. Not fixed.
 
 One half held off by mismatch at full scale
    With five mismatch seeds at ss_cold and ss_hot, 8 of 10 ``full_scale``
-   runs kept half B at 0% through the window. Cause: the carrier's source
+   runs kept half B at 0% through the window (intermediate servo, CINT
+   10 pF). Cause: the carrier's source
    against its sink puts the triangle's mean up to 23 mV above CTR through
    Rcen, and the servo, starting from the written state, needs 125 to 230 us
    to take that up. Plain 400 us runs of two such seeds settle with both

@@ -9,10 +9,11 @@
 * which is a power-up from an unpowered bench. The servo's integrator
 * (xsrv.int), which CTR follows, starts with no charge on its capacitor
 * (xsrv.int at xsrv.avg, the OTA outputs' average), and its sense node
-* (xsrv.sense), which holds the bridge common mode, at VDD/2. So are the OTA's second-stage
-* gates (xota.x1, x2) and Miller nodes (m1, m2): the operating point leaves
-* them near 0.2 V, and released there both outputs rail for about 10 us. Their
-* running value is 0.67 V (ff_hot) to 0.72 V (ss_cold).
+* (xsrv.sense), which holds the bridge common mode, at VDD/2. The OTA's
+* second-stage gates (xota.x1, x2) and Miller nodes (m1, m2) are written
+* too: the operating point leaves them near 0.2 V, and released there both
+* outputs rail for about 10 us. Their running value is 0.67 V (ff_hot) to
+* 0.72 V (ss_cold).
 
 .param state=1
 .param vcm_start={state * vsupply / 2}

@@ -45,23 +45,22 @@ signoff/ota.toml` on the extracted OTA alone. The model is not built.
 | row | limit | tt | worst corner | netlist | bench |
 |---|---|---|---|---|---|
 | gain | 2.88 to 2.94 V/V | 2.907 V/V | tt only | sch + ext OTA | transfer |
-| full_scale | 1.426 V or more | 1.4538 V | 1.4532 V, ss_hot | sch + ext OTA | full_scale |
-| pwm_loop_stability | 0.5% or less | 0.26% | 100%, ss_cold and ss_hot (missed) | sch + ext OTA | full_scale |
-| efficiency | 85% or more | 92.4% | 89.2%, ff_hot | sch + ext OTA | efficiency |
-| quiescent | 2.0 mW or less | 0.479 mW | tt only | sch + ext OTA | quiescent |
-| supply_ripple_10k | 20 dB or more | 55.7 dB | 44.1 dB, ss_cold | sch + ext OTA | ripple_10k |
-| supply_dc | 1.1 mV or less | 0.089 mV | 0.32 mV, ff_hot | sch + ext OTA | supply_dc |
-| offset | +-20 mV, mean +-3 sigma | -5.7 to +7.6 mV (20 seeds) | tt only | sch + ext OTA | offset |
-| duty_code_a | 0.2% or less | 0.051% | 0.051%, tt 0.1 V | sch + ext OTA | duty_code |
-| duty_code_b | 0.2% or less | 0.026% | 0.047%, ss_hot 0.1 V | sch + ext OTA | duty_code |
-| ota_stability | 60 deg or more | 84.4 deg | 72.1 deg, ff_hot | extracted | ota_loop |
+| full_scale | 1.426 V or more | 1.4538 V | 1.4534 V, ss_cold | sch + ext OTA | full_scale |
+| pwm_loop_stability | 0.5% or less | 0.20% | 0.41%, ss_cold | sch + ext OTA | full_scale |
+| efficiency | 85% or more | 92.4% | 89.1%, ff_hot | sch + ext OTA | efficiency |
+| quiescent | 2.0 mW or less | 0.483 mW | tt only | sch + ext OTA | quiescent |
+| supply_ripple_10k | 20 dB or more | 46.4 dB | 46.4 dB, tt | sch + ext OTA | ripple_10k |
+| supply_dc | 1.1 mV or less | 0.342 mV | 0.453 mV, ff_hot | sch + ext OTA | supply_dc |
+| offset | +-20 mV, mean +-3 sigma | -6.3 to +8.1 mV (20 seeds) | tt only | sch + ext OTA | offset |
+| duty_code_a, duty_code_b | 0.2% or less | 0.036% | ss_cold 0.1 V refused as unsteady (pending); 0.036% worst of the other seven | sch + ext OTA | duty_code |
+| ota_stability | 60 deg or more | 84.5 deg | 72.3 deg, ff_hot | extracted | ota_loop |
 | cmfb_stability | 45 deg or more | 72.2 deg | 64.8 deg, ff_hot | extracted | ota_loop |
 | carrier_stability | 60 deg or more | 83.2 deg | 82.8 deg, ff_hot | schematic | carrier_loop |
-| carrier_servo_stability | 60 deg or more | 72.0 deg | 68.3 deg, ss_hot | schematic | carrier_loop |
+| carrier_servo_stability | 60 deg or more | 74.2 deg | 71.0 deg, ss_hot | schematic | carrier_loop |
 | bias_startup | 10 us or less | 0 us | 0 us | schematic | startup |
-| driver_startup | 200 us or less | 51.3 us | 122 us, ss_cold | sch + ext OTA | startup |
+| driver_startup | 200 us or less | 47.2 us | 55.0 us, ss_hot | sch + ext OTA | startup |
 | output_noise (stretch) | 60 uVrms or less | 40.5 uVrms | 46.1 uVrms, ss_hot | sch + ext OTA | noise |
-| servo_hold (own row) | +-0.1% of VDD | | -0.042%, ss_cold only | sch + ext OTA | servo_hold |
+| servo_hold (own row) | +-0.1% of VDD | | -0.053%, ss_cold only | sch + ext OTA | servo_hold |
 | thd_n, model_match, supply_ripple_217 | | model not built | | | model |
 | selftest and flow rows | | not built | | | selftest, flow |
 
@@ -130,14 +129,13 @@ corners, and reruns its planted layout fault. Every whole-loop bench of
 
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
-every configuration in `signoff/`. The last clean-clone CI
-run, with an empty HOME, took 1655 s (28 minutes) on 8 cores and ended
-SIGNOFF OPEN for the driver and SIGNOFF PASS for the OTA. The spec check took
-1247 s and the rerun of the planted bias fault 384 s. The duty-code runs set
-that time: each took 11 to 16 minutes in CI (a 361 to 531 s settle run and a
-291 to 431 s counting run, with all eight cases running side by side with
-the other benches). The other benches take 30 to 130 s a run (`rusage` at
-the end of each run's log).
+every configuration in `signoff/`. The last clean-clone CI run, with an empty
+HOME, took 1672 s (28 minutes) on 8 cores and ended SIGNOFF OPEN for the
+driver and SIGNOFF PASS for the OTA. The spec check took 1635 s and the rerun
+of the planted carrier fault 8 s. The duty-code runs set that time: each
+took a settle run of 435 to 631 s and a counting run of 445 to 708 s, with
+all eight cases running side by side with the other benches. The other
+benches take 30 to 200 s a run (`rusage` at the end of each run's log).
 
 `benches/crossings.toml` adds the four corner crossings to the driver's
 configuration for one-off runs; `doc/corners.rst` gives their command and
