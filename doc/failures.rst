@@ -146,7 +146,7 @@ Start-up bias current read as a constant
 Planted fault too slow for CI
    The planted bias fault (the core resistor entered as 1.41/14 for
    1.41/140) was caught by ``quiescent``, but with the new servo its faulted
-   run took 963 s in CI (384 s before), which alone put CI at 40 minutes.
+   run took 963 s in CI (384 s before), which brought CI to 40 minutes.
    With twenty times its bias the loop chatters and the step falls to about
    0.4 ns. Fix: the planted circuit fault is now the carrier's Miller
    capacitor entered as 2.2 x 2.2 um for 22 x 22 um, which
