@@ -172,8 +172,8 @@ Duty-code window unsteady at ss_cold and 0.1 V after the servo change
    and the seven other cases were steady (0.37 to 0.76 ns). Kept.
 
    Attempt 3: strings of one Rc unit a side (AVG at 167 kohm) and CINT at
-   20 pF, which takes the servo loop above its crossover back to the old
-   servo's level. The spread read 1.16 ns (``signoff sim
+   20 pF, which by estimate takes the servo loop above its crossover back
+   near the old servo's level. The spread read 1.16 ns (``signoff sim
    signoff/odedrive.toml duty_code --corner ss_cold,ff_hot``). Kept, because
    ``pwm_loop_stability`` still holds with it. The same runs met ss_cold at
    0 V and ff_hot at both inputs (worst error 0.0256%). One counting run at

@@ -7,7 +7,7 @@ E {}
 T {cm_servo: bridge common mode against VCM, integrated onto CTR} -200 -760 0 0 0.4 0.4 {}
 T {sense, pole near 30 kHz} 0 -720 0 0 0.3 0.3 {}
 T {OTA output common mode} 1500 -720 0 0 0.3 0.3 {}
-T {one Rc unit a side, 333 kohm: AVG at 167 kohm keeps the servo's gain above its crossover as low as with CINT on VSS} 1580 -690 0 0 0.15 0.15 {}
+T {one Rc unit a side, 333 kohm: AVG at 167 kohm keeps the servo's gain above its crossover near that of CINT on VSS (estimate, not run)} 1580 -690 0 0 0.15 0.15 {}
 T {3 Rc units a side, 1 Mohm each} 80 -630 0 0 0.15 0.15 {}
 T {73 x 73: 10.7 pF on 0.5 Mohm, pole 30 kHz} 1280 -630 0 0 0.15 0.15 {}
 T {bias} 0 -480 0 0 0.3 0.3 {}
