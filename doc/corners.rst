@@ -16,7 +16,13 @@ now with the extracted OTA, as in every whole-driver run:
 
 ``signoff sim benches/crossings.toml carrier_loop full_scale startup --corner ss_low_cold_rc_low,ff_low_hot_rc_low,ss_high_cold_rc_high,ff_high_hot_rc_high``
 
-The rows marked (servo) in the table below come from that second run.
+The rows marked (servo) in the table below come from that second run. After
+the comparator's load pfets were made LVT, the comparator and the
+whole-driver benches were run a third time, also with the extracted OTA:
+
+``signoff sim benches/crossings.toml comparator_delay full_scale startup --corner ss_low_cold_rc_low,ff_low_hot_rc_low,ss_high_cold_rc_high,ff_high_hot_rc_high``
+
+The rows marked (comparator) come from that third run.
 
 1. Corners
 ----------
@@ -86,11 +92,16 @@ missed row is marked.
      - 3.8
      - 4.2
      - -0.5
-   * - comparator delay fall / rise, ns (20)
-     - 10.1 / 5.2
-     - 8.8 / 7.1
-     - 10.1 / 11.2
-     - 10.7 / 13.1
+   * - comparator delay fall / rise at VDD/2, ns (20) (comparator)
+     - 6.5 / 5.3
+     - 3.8 / 7.1
+     - 4.7 / 7.5
+     - 1.3 / 11.4
+   * - comparator worst delay, 0.62 to 1.30 V input, ns (20) (comparator)
+     - 19.1
+     - 11.2
+     - 14.8
+     - 11.9
    * - carrier Vpp over VDD
      - 0.232
      - 0.206
@@ -121,34 +132,35 @@ missed row is marked.
      - 51.2
      - 46.8
      - 6.5
-   * - full-scale output, V (1.426) (servo)
-     - 1.4557
+   * - full-scale output, V (1.426) (comparator)
+     - 1.4537
      - 1.4538
      - 1.4539
      - 1.4540
-   * - full-scale duties A / B, % (servo)
-     - 100 / 3.89
-     - 97.51 / 1.57
-     - 88.54 / 10.58
-     - 88.27 / 10.17
-   * - duty step, % of period (0.5) (servo)
-     - 100, missed
-     - 0.11
-     - 0.12
-     - 0.20
-   * - driver start-up, us (200) (servo)
+   * - full-scale duties A / B, % (comparator)
+     - 97.62 / 1.51
+     - 97.09 / 1.14
+     - 88.44 / 10.49
+     - 88.01 / 9.91
+   * - duty step, % of period (0.5) (comparator)
+     - 0.15
+     - 0.13
+     - 0.13
+     - 0.21
+   * - driver start-up, us (200) (comparator)
      - 42.7
-     - 27.2
+     - 26.7
      - 54.9
-     - 62.7
+     - 62.9
 
-At ss_low_cold_rc_low half A stays high through the window. Unlike ss_cold
-and ss_hot, the cause here is the short pulse itself. A plain 300 us run at
-this crossing (with the servo's strings at 1 Mohm and CINT at 10 pF, an
-intermediate version) settles with CTR 15 mV above the OTA outputs' common mode and
-the halves near 98.0% and 2.3%, but half A's low pulse of about 44 ns is
-still lost in about one period of five, so two periods merge and the duty
-step reads a whole period. The triangle's larger swing (0.233 VDD) with its
-6.4% droop leaves the comparator only about 7.5 mV of overdrive at that
-pulse at -20 C (an estimate from the triangle's slope, not a run). The case is listed in signoff/pending. Every other figure
-meets its row or budget.
+Before the comparator's change, half A stayed high through the window at
+ss_low_cold_rc_low, and in a 200 us run its low pulse was lost in about one
+period of two. The triangle's top lies near 1.0 V there, and the
+comparator's pfet loads needed about 1.2 V of gate drive at ss and -20 C, so
+the input pair's INP side sank into triode and the comparator's delay grew
+from 8 ns at VDD/2 to 85 ns at 1.01 V (plain runs of the comparator bench
+with its level moved). LVT loads keep the delay at 4.7 ns
+there. The comparator bench now also runs at the ends of its input range,
+0.62 and 1.30 V, and an own row of the driver's configuration
+(``comparator_range_delay``) holds its worst delay to 20 ns at every corner.
+Every figure in the table meets its row or budget.

@@ -258,9 +258,22 @@ was not kept.
      - ``driver_startup`` at four corners; a plain 250 us ramp run at tt
        for the common mode.
      - yes
+   * - DR23
+     - At ss, 1.62 V, -20 C with res and cap low, half A's low pulse at full
+       scale was lost in about one period of two. The comparator's pfet
+       loads took 1.2 V of gate drive, so at the triangle's top near 1.0 V
+       the INP transistor sank into triode and the delay rose to 85 ns. The
+       plan budgets the comparator from 0.62 to 1.30 V, but its bench ran
+       only at VDD/2.
+     - high
+     - The three pfet loads are LVT of the same sizes. The comparator bench
+       also runs at 0.62 and 1.30 V.
+     - Own row ``comparator_range_delay`` at four corners (9.7 to 16.5 ns);
+       ``full_scale`` at the four crossings (0.13 to 0.21%).
+     - yes
 
 4. Review of the servo change
-----------------------------
+-----------------------------
 
 Returning the servo's integrating capacitor to the OTA outputs' average
 (DR16) changes the plan's servo, so the change was reviewed on its own

@@ -46,8 +46,8 @@ Positive common-mode loop through Cint and the tail
 Open-loop gain read at its unity crossing
    In the network the ratio (VOP - VON)/(VGP - VGN) tends to -1 above about
    10 MHz, because Cint carries the other input straight to each output, so its
-   unity crossing read 113 MHz. Fix: ``ota_ac`` gives the GBW as |A| f at
-   100 kHz, where A falls at 20 dB/decade with -90 deg; the loop's own
+   unity crossing read 113 MHz. Fix: ``ota_ac`` gives the GBW as the magnitude
+   of A times f at 100 kHz, where A falls at 20 dB/decade with -90 deg; the loop's own
    crossover and margin are ``ota_loop``'s.
 
 Output stage
@@ -293,10 +293,16 @@ One half held off by mismatch at full scale
    state without mismatch.
 
 Short pulse lost at the ss, low-supply, cold crossing
-   At ss, 1.62 V, -20 C with res and cap low, a 300 us run settles with the
-   halves near 98.0% and 2.3%, but half A's low pulse of about 44 ns is lost
-   in about one period of five, so the duty step reads a whole period. Not
-   fixed; listed in signoff/pending.
+   At ss, 1.62 V, -20 C with res and cap low, half A's low pulse of about
+   44 ns was lost in about one period of two, although the triangle stood up
+   to 34 mV above VOP for some 170 ns. Cause: the triangle's top lies near
+   1.0 V there, and the comparator's pfet loads needed about 1.2 V of gate
+   drive, which put n1 at 0.35 V and the INP transistor in triode. The delay
+   grew from 8 ns at VDD/2 to 85 ns at 1.01 V, and the comparator gave no
+   edge at all at 1.30 V. The comparator bench had run only at VDD/2. Fix:
+   the three pfet loads are LVT of the same sizes, which keeps the delay
+   under 20 ns from 0.62 to 1.30 V at every corner and crossing, and the
+   bench now runs at both ends of that range under an own row.
 
 Stuck half missed at the start of the window
    The duty step took periods only from the first rising crossing inside the

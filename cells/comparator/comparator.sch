@@ -79,43 +79,43 @@ C {devices/lab_pin.sym} 400 520 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {as MN1; 10 um2 each keeps the TRI load near 0.1 pF} 460 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MP1
 L=0.5
 W=4
 nf=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 490 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l26 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l27 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {4/0.5: mirror load, 10 uA} 880 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=MP2
+T {4/0.5 LVT: mirror load, 10 uA; the low threshold keeps n1 near 0.7 V at ss_cold, so the pair stays saturated up to 1.30 V input} 880 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 520 0 0 {name=MP2
 L=0.5
 W=4
 nf=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 520 0 0 {name=l30 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l31 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1280 520 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {4/0.5: as MP1} 1300 560 0 0 0.15 0.15 {}
+T {4/0.5 LVT: as MP1} 1300 560 0 0 0.15 0.15 {}
 T {gain stage and output inverter} -100 690 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MP3
 L=0.5
 W=8
 nf=2
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 750 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l34 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l35 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {8/0.5: twice MP2, so 20 uA balances MN4 at zero input} 40 820 0 0 0.15 0.15 {}
+T {8/0.5 LVT: twice MP2 and of its type, so 20 uA balances MN4 at zero input} 40 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MN4
 L=2
 W=10
