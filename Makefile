@@ -22,7 +22,7 @@ SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 
 OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
 
-.PHONY: all netlists cosim sim ota layout layout-draw layout-png test clean
+.PHONY: all netlists cosim selftest-bench sim ota layout layout-draw layout-png test clean
 .SECONDEXPANSION:
 
 all: netlists cosim layout-draw
@@ -51,6 +51,10 @@ $(COSIM): rtl/duty_counter_cosim.sv rtl/duty_counter.sv
 	rm -rf $(@D)/cosim $@ && mkdir -p $(@D)/cosim
 	cd $(@D)/cosim && ngspice vlnggen -- --top-module duty_counter_cosim $(abspath $^) > vlnggen.log 2>&1
 	mv $(@D)/cosim/.so $@
+
+# the counter's self-checking bench and reset test in Icarus
+selftest-bench:
+	python3 -m odedrive.selftest --out $(BUILD)/selftest
 
 # ----------------------------------------------------------------------------
 # Simulation
