@@ -22,7 +22,7 @@ SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 
 OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
 
-.PHONY: all netlists cosim sim ota layout layout-draw layout-png test clean
+.PHONY: all netlists cosim sim ota layout layout-draw layout-png flow test clean
 .SECONDEXPANSION:
 
 all: netlists cosim layout-draw
@@ -88,6 +88,13 @@ layout: netlists layout-draw
 
 layout-png: layout-draw
 	klayout -zz -r layout/ota_png.py -rd gds=$(BUILD)/layout/ota.gds -rd png=doc/ota_layout.png
+
+# ----------------------------------------------------------------------------
+# Duty counter through OpenROAD
+# ----------------------------------------------------------------------------
+
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Tests
