@@ -28,11 +28,11 @@ set_load 0.010 $outputs
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
 
-# samp_a, samp_b and test_en land on two-flop synchronisers, and rst_n is
-# released while the enable synchroniser still holds the counter idle, so no
-# register then loads a value other than its own. A 5 ns bound keeps each
-# input short of the first stage, and the hold check on them is dropped
-# because no arrival after the edge is wrong.
+# samp_a, samp_b and test_en land on two-flop synchronisers. rst_n is
+# released while the enable synchroniser still holds the counter idle, so
+# every register but a first stage then loads its own value. A 5 ns bound
+# keeps these paths short, and hold is not checked because an arrival just
+# after the edge only moves the input by one clock.
 set_input_delay 0 -clock tclk $data_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $data_inputs
 set_false_path -hold -from $data_inputs

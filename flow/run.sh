@@ -16,8 +16,10 @@ work=$(cd "$work" && pwd)
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # CI runs the flow beside circuit simulations, so it takes two cores at most.
+# signoff grants a command bench one core and says so in OMP_NUM_THREADS.
 cores=$(nproc)
 [ "$cores" -le 2 ] || cores=2
+[ "${OMP_NUM_THREADS:-}" != 1 ] || cores=1
 
 # ----------------------------------------------------------------------------
 # Flow
