@@ -5,6 +5,7 @@
 CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
+JOBS   ?= 2
 
 CELLS    := ota comparator carrier cm_servo bias driver bridge decap sampler
 BUILD    := build
@@ -22,7 +23,7 @@ SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 
 OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
 
-.PHONY: all netlists cosim selftest-bench sim ota layout layout-draw layout-png test clean
+.PHONY: all netlists cosim selftest selftest-bench flow sim ota model thd-long behaviour characteristics curves layout layout-draw layout-png test clean
 .SECONDEXPANSION:
 
 all: netlists cosim layout-draw
@@ -73,6 +74,50 @@ sim: all
 ota: netlists
 	signoff sim $(CONFIG) $(OTA_BENCHES) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 
+# supply steps, overload and clock loss, one-off runs for the datasheet
+behaviour: all
+	signoff sim benches/behaviour.toml supply_step overload clock_loss --corner $(SIM_CORNER) \
+	  --at temp=$(TEMP) --at vdd=$(VDD) -j 3 --out $(BUILD)/behaviour
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# start-up, an efficiency sweep and the model's spectrum at tt; the duty-code
+# errors come from the last signoff run of the driver
+EFFICIENCY_VIN := 0.05,0.1,0.15,0.2,0.275,0.35
+REPORT_VALUES  := $(BUILD)/signoff/odedrive/spec/values.csv
+
+# the datasheet's table from the last signoff run of the driver; RUN names it
+RUN ?= the last signoff run of signoff/odedrive.toml
+
+characteristics:
+	python3 -m odedrive.characteristics $(REPORT_VALUES) "$(RUN)" doc/characteristics.rst \
+	  signoff/odedrive.limits.toml signoff/odedrive.toml
+
+curves: all
+	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/curves/startup
+	signoff sim $(CONFIG) efficiency --corner tt --at vin=$(EFFICIENCY_VIN) -j 3 --out $(BUILD)/curves/efficiency
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/curves/model
+	python3 -m odedrive.curves startup $(BUILD)/curves/startup/spec/startup/tt doc/startup.png
+	python3 -m odedrive.curves efficiency doc/efficiency.png $(BUILD)/curves/efficiency/spec/efficiency/tt_vin_*
+	python3 -m odedrive.curves spectrum $(BUILD)/curves/model/spec/model/tt doc/spectrum.png
+	python3 -m odedrive.curves duty-codes $(REPORT_VALUES) doc/duty_codes.png
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# block runs, fit and model at one condition
+model: netlists layout-draw
+	signoff sim $(CONFIG) model --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(BUILD)/model
+	@awk -F, '$$1 == "thd_n" { print "model: THD+N " $$3 " % at 1 kHz, 10 mW" }' $(BUILD)/model/spec/values.csv
+
+# a record only: one fit at tt, swept over level and frequency
+thd-long: netlists layout-draw
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/thd_long
+	python3 -m odedrive.model.thd_long $(BUILD)/thd_long/spec/model/tt -j $(JOBS)
+
 # ----------------------------------------------------------------------------
 # OTA layout
 # ----------------------------------------------------------------------------
@@ -92,6 +137,16 @@ layout: netlists layout-draw
 
 layout-png: layout-draw
 	klayout -zz -r layout/ota_png.py -rd gds=$(BUILD)/layout/ota.gds -rd png=doc/ota_layout.png
+
+# ----------------------------------------------------------------------------
+# Duty counter through OpenROAD
+# ----------------------------------------------------------------------------
+
+flow:
+	sh flow/run.sh $(BUILD)/flow
+
+# the counter's bench, reset test and routed flow
+selftest: selftest-bench flow
 
 # ----------------------------------------------------------------------------
 # Tests
