@@ -45,19 +45,19 @@ class BenchError(RuntimeError):
     pass
 
 
-def settings(environ):
-    """Folder, decks' includes, supply and input from the bench's environment."""
-    missing = [name for name in SETTINGS if not environ.get(name)]
+def settings(environ, names=SETTINGS):
+    """Folder, decks' includes, supply and, where asked for, input from the bench's environment."""
+    missing = [name for name in names if not environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
     try:
         vdd = float(environ["SIGNOFF_VDD"])
-        vin = float(environ["SIGNOFF_VIN"])
+        vin = float(environ["SIGNOFF_VIN"]) if "SIGNOFF_VIN" in names else None
     except ValueError as error:
         raise BenchError(f"supply or input is not a number: {error}") from error
     if not 0.5 < vdd < 5:
         raise BenchError(f"supply of {vdd} V")
-    if not -1 <= vin <= 1:
+    if vin is not None and not -1 <= vin <= 1:
         raise BenchError(f"input of {vin} V")
     return {
         "header": Path(environ["SIGNOFF_HEADER"]),
@@ -69,11 +69,18 @@ def settings(environ):
 
 
 def deck(body, header, netlist, vin, root=ROOT):
-    """Deck text: the body's title line, header, cells and input, then the body."""
+    """Deck text: the body's title line, header, cells and input, then the body.
+
+    A bench's own include without a folder (ota_network.spice) is taken from
+    benches/, because the deck runs in the bench's folder.
+    """
     title, newline, rest = body.partition("\n")
     if not newline or not title.strip() or title.startswith(("*", ".")):
         raise BenchError("bench body does not start with a title line")
-    lines = [title, f".include {header}", f".include {netlist}", f".param vin={vin}"]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if vin is not None:
+        lines.append(f".param vin={vin}")
+    rest = re.sub(r"^\.include\s+([^/$\s]+)\s*$", rf".include {root}/benches/\1", rest, flags=re.MULTILINE)
     return "\n".join(lines) + "\n" + rest.replace("$ROOT", str(root))
 
 

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# fit.py   model parameters from the block runs' figures
+# ----------------------------------------------------------------------------
+"""Each block run prints `name = value` lines. Every figure that the model
+needs must be there and be a finite number, or the fit fails; where a run
+prints a name more than once, its last line counts."""
+
+import math
+import re
+
+from odedrive.model.loop import Parameters
+
+SOURCE_OHM = 100.0
+CLOCK_HZ   = 450e3
+
+# figures read from each block run
+FIGURES = {
+    "integrator_parts": ("rin_kohm", "cint_pf"),
+    "ota_ac":           ("a0_db", "a0_swing_db", "gbw_mhz"),
+    "carrier_wave":     ("vpp_ratio", "droop_pct", "freq_khz"),
+    "comparator_delay": ("rise_delay_ns", "fall_delay_ns"),
+    "bridge_switch":    ("ron_p_ohm", "ron_n_ohm", "diode_v", "rise_delay_ns", "fall_delay_ns",
+                         "dead_rise_ns", "dead_fall_ns"),
+    "noise":            ("output_uvrms",),
+    "model_dc":         ("load_v",),
+}
+
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+class FitError(ValueError):
+    pass
+
+
+def read_figures(text, names, run="run"):
+    """Values of names from a run's printed lines."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = match.group(2)
+
+    values = {}
+    for name in names:
+        if name not in found:
+            raise FitError(f"{run}: no figure {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise FitError(f"{run}: {name} = {found[name]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FitError(f"{run}: {name} = {value}")
+        values[name] = value
+    return values
+
+
+def check(name, value, low, high):
+    if not low <= value <= high:
+        raise FitError(f"{name} = {value:.6g} outside {low:g} to {high:g}")
+    return value
+
+
+def parameters(figures, vdd):
+    """Parameters of the loop from every block run's figures, keyed by run."""
+    parts, ota = figures["integrator_parts"], figures["ota_ac"]
+    wave, comparator = figures["carrier_wave"], figures["comparator_delay"]
+    bridge = figures["bridge_switch"]
+    check("carrier frequency", wave["freq_khz"] * 1e3, 0.99 * CLOCK_HZ, 1.01 * CLOCK_HZ)
+
+    # Rf is three Rin units, so its ratio to Rin is exact
+    unit = check("rin_kohm", parts["rin_kohm"], 100, 400) * 1e3
+    return Parameters(
+        rin=unit + SOURCE_OHM,
+        rf=3 * unit,
+        cint=check("cint_pf", parts["cint_pf"], 10, 40) * 1e-12,
+        a0=10 ** (check("a0_db", min(ota["a0_db"], ota["a0_swing_db"]), 20, 200) / 20),
+        gbw=check("gbw_mhz", ota["gbw_mhz"], 0.1, 1000) * 1e6,
+        fsw=CLOCK_HZ,
+        vpp_ratio=check("vpp_ratio", wave["vpp_ratio"], 0.05, 0.5),
+        droop=wave["droop_pct"],
+        cmp_rise=check("comparator rise delay", comparator["rise_delay_ns"], 0, 200) * 1e-9,
+        cmp_fall=check("comparator fall delay", comparator["fall_delay_ns"], 0, 200) * 1e-9,
+        drv_rise=check("driver rise delay", bridge["rise_delay_ns"], 0, 200) * 1e-9,
+        drv_fall=check("driver fall delay", bridge["fall_delay_ns"], 0, 200) * 1e-9,
+        dead_rise=check("dead_rise_ns", bridge["dead_rise_ns"], 0, 500) * 1e-9,
+        dead_fall=check("dead_fall_ns", bridge["dead_fall_ns"], 0, 500) * 1e-9,
+        ron_p=check("ron_p_ohm", bridge["ron_p_ohm"], 0, 10),
+        ron_n=check("ron_n_ohm", bridge["ron_n_ohm"], 0, 10),
+        diode=check("diode_v", bridge["diode_v"], 0.1, 1.5),
+        vdd=check("vdd", vdd, 0.5, 5),
+        noise_uvrms=check("output_uvrms", figures["noise"]["output_uvrms"], 0, 1e4),
+    )
