@@ -62,6 +62,9 @@ def check(name, value, low, high):
 
 def parameters(figures, vdd):
     """Parameters of the loop from every block run's figures, keyed by run."""
+    missing = [name for name in FIGURES if name != "model_dc" and name not in figures]
+    if missing:
+        raise FitError(f"no figures from {', '.join(missing)}")
     parts, ota = figures["integrator_parts"], figures["ota_ac"]
     wave, comparator = figures["carrier_wave"], figures["comparator_delay"]
     bridge = figures["bridge_switch"]

@@ -23,7 +23,8 @@ from odedrive.model.loop import (
     ModelError, Parameters, STATES, propagators,
 )
 
-STEPS = 64
+STEPS     = 64
+TOLERANCE = 1e-13
 HALVES = (ILP, ILN)
 
 
@@ -59,8 +60,27 @@ def edges(params, rising):
     return opens, opens + params.dead_fall
 
 
-def simulate(params, periods, vbridge=0.0, steps=STEPS):
-    """Differential load voltage on the grid, from t = 0 over periods periods."""
+def crossing(probe, length, high):
+    """Earliest time in the stretch at which probe has left the sign of high.
+
+    The root is pushed just past its tolerance, so that the state handed on
+    is already on the new side and cannot be read as a crossing back.
+    """
+    if (probe(0.0) > 0) != high:
+        return 0.0
+    root = brentq(probe, 0.0, length, xtol=TOLERANCE)
+    for at in (root, root + TOLERANCE, root + 4 * TOLERANCE):
+        if at < length and (probe(at) > 0) != high:
+            return at
+    return length
+
+
+def simulate(params, periods, vbridge=0.0, steps=STEPS, crossings=None):
+    """Differential load voltage on the grid, from t = 0 over periods periods.
+
+    Each comparator edge is appended to crossings, where given, as (time,
+    half, level), half 0 for PWM_A and level True for a rising edge.
+    """
     if periods < 1 or steps % 2:
         raise ModelError(f"{periods} periods of {steps} steps")
     step = params.period / steps
@@ -92,8 +112,7 @@ def simulate(params, periods, vbridge=0.0, steps=STEPS):
             first = None
             for half, row in enumerate(rows):
                 if (row @ following > 0) != pwm[half]:
-                    probe = mode.probe(state, row)
-                    at = brentq(probe, 0.0, until - time, xtol=1e-13) if probe(0.0) * probe(until - time) < 0 else 0.0
+                    at = crossing(mode.probe(state, row), until - time, pwm[half])
                     if first is None or at < first[0]:
                         first = (at, half)
 
@@ -102,16 +121,18 @@ def simulate(params, periods, vbridge=0.0, steps=STEPS):
                 state = mode.step(state, at)
                 time += at
                 pwm[half] = not pwm[half]
+                if crossings is not None:
+                    crossings.append((time, half, pwm[half]))
                 opens, closes = edges(params, pwm[half])
-                pending = [event for event in pending if event[1] != half]
+                pending = [event for event in pending if event[2] != half]
                 heapq.heapify(pending)
-                heapq.heappush(pending, (time + opens, half, None))
-                heapq.heappush(pending, (time + closes, half, HIGH if pwm[half] else LOW))
+                heapq.heappush(pending, (time + opens, 0, half, None))
+                heapq.heappush(pending, (time + closes, 1, half, HIGH if pwm[half] else LOW))
                 continue
 
             state, time = following, until
             while pending and pending[0][0] <= time:
-                _, half, target = heapq.heappop(pending)
+                _, _, half, target = heapq.heappop(pending)
                 if target is None:
                     target = DEAD_LOW if state[HALVES[half]] > 0 else DEAD_HIGH
                 bridge[half] = target
