@@ -5,6 +5,7 @@
 CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
+JOBS   ?= 2
 
 CELLS    := ota comparator carrier cm_servo bias driver bridge decap sampler
 BUILD    := build
@@ -22,7 +23,7 @@ SIM_CORNER    := $(or $(SIM_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 
 OTA_BENCHES := ota_ac ota_loop ota_startup ota_cm ota_offset
 
-.PHONY: all netlists cosim sim ota layout layout-draw layout-png test clean
+.PHONY: all netlists cosim sim ota model thd-long layout layout-draw layout-png test clean
 .SECONDEXPANSION:
 
 all: netlists cosim layout-draw
@@ -68,6 +69,20 @@ sim: all
 
 ota: netlists
 	signoff sim $(CONFIG) $(OTA_BENCHES) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# block runs, fit and model at one condition
+model: netlists layout-draw
+	signoff sim $(CONFIG) model --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(BUILD)/model
+	@awk -F, '$$1 == "thd_n" { print "model: THD+N " $$3 " % at 1 kHz, 10 mW" }' $(BUILD)/model/spec/values.csv
+
+# a record only: one fit at tt, swept over level and frequency
+thd-long: netlists layout-draw
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/thd_long
+	python3 -m odedrive.model.thd_long $(BUILD)/thd_long/spec/model/tt -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # OTA layout

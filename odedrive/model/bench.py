@@ -9,7 +9,6 @@ benches. The whole driver runs once at 0.25 V for the comparison.
 """
 
 import os
-import sys
 import time
 
 from odedrive import duty_bench

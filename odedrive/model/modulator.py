@@ -20,12 +20,12 @@ from scipy.optimize import brentq
 
 from odedrive.model.loop import (
     COS, DEAD_HIGH, DEAD_LOW, FALL, HIGH, ILN, ILP, LOW, ONE, RCOS, RISE, TRI, VCN, VCP, VD, X,
-    ModelError, Parameters, STATES, propagators,
+    ModelError, STATES, propagators,
 )
 
 STEPS     = 64
 TOLERANCE = 1e-13
-HALVES = (ILP, ILN)
+HALVES    = (ILP, ILN)
 
 
 def comparator_rows():

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # runs.py   the model's THD+N, supply rejection and DC runs
 # ----------------------------------------------------------------------------
+from fractions import Fraction
+
 import numpy as np
 
 from odedrive.model import modulator, spectrum
@@ -19,18 +21,19 @@ def closed_loop_gain(params):
     return params.rf / params.rin * params.rload / (params.rload + 2 * params.dcr)
 
 
-def whole_periods(params, seconds, frequency):
-    """Periods of the carrier nearest to seconds that hold whole cycles of frequency."""
-    per_cycle = params.fsw / frequency
-    if abs(per_cycle - round(per_cycle)) > 1e-9:
-        raise spectrum.SpectrumError(f"{frequency:.6g} Hz is not a whole fraction of the carrier")
-    return int(round(per_cycle)) * max(1, int(round(seconds * frequency)))
+def whole_periods(params, seconds, frequency, least=2):
+    """Carrier periods nearest to seconds, at least least cycles, that hold whole cycles of frequency."""
+    ratio = Fraction(params.fsw / frequency).limit_denominator(100)
+    if abs(float(ratio) * frequency - params.fsw) > 1e-9 * params.fsw:
+        raise spectrum.SpectrumError(f"{frequency:.6g} Hz has no short whole number of carrier periods")
+    units = max(-(-least // ratio.denominator), round(seconds * frequency / ratio.denominator))
+    return ratio.numerator * units
 
 
 def thdn(params, frequency=1e3, load_peak=LOAD_PEAK, settle_s=SETTLE_S, record_s=RECORD_S):
     """THD+N in % at the load for a sine sized for load_peak, and its measured peak."""
     params = params.at(vin_ac=load_peak / closed_loop_gain(params), fin=frequency, vin_dc=0.0, ripple=0.0)
-    settle = whole_periods(params, settle_s, frequency)
+    settle = int(round(settle_s * params.fsw))
     record = whole_periods(params, record_s, frequency)
     load = modulator.simulate(params, settle + record)[settle * modulator.STEPS:-1]
     rate = modulator.STEPS * params.fsw
