@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from odedrive import duty_bench
-from odedrive.model import bench, fit
+from odedrive.model import bench, fit, runs, spectrum
 
 LOGS = {
     "integrator_parts": "rin_kohm = 200.019\ncint_pf = 20.06\n",
@@ -97,3 +97,15 @@ def test_command_without_settings_exits_non_zero(tmp_path):
     result = subprocess.run([sys.executable, "-m", "odedrive.model.bench"], cwd=duty_bench.ROOT,
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0 and "SIGNOFF_HEADER" in result.stderr
+
+
+@pytest.mark.parametrize("model_v, transistor_v, expected", [(0.7420, 0.7273, 2.0212), (0.7127, 0.7273, 2.0074),
+                                                             (-0.7420, -0.7273, 2.0212)])
+def test_match_is_a_magnitude(model_v, transistor_v, expected):
+    assert runs.match_pct(model_v, transistor_v) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("transistor_v", [0.0, float("nan")])
+def test_match_without_transistor_figure_fails(transistor_v):
+    with pytest.raises(spectrum.SpectrumError):
+        runs.match_pct(0.727, transistor_v)

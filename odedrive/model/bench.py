@@ -54,11 +54,9 @@ def main(environ):
 
     # transistors at 0.25 V against the model
     transistor_v = block_run("model_dc", setup, vin=runs.DC_INPUT)["load_v"]
-    if abs(transistor_v) < 1e-3:
-        raise fit.FitError(f"whole driver gives {transistor_v} V at the load")
     print(f"model_dc_v = {model_v:.6g}")
     print(f"transistor_dc_v = {transistor_v:.6g}")
-    print(f"match_pct = {100 * abs(model_v - transistor_v) / abs(transistor_v):.4g}")
+    print(f"match_pct = {runs.match_pct(model_v, transistor_v):.4g}")
     print(f"run_s = {time.monotonic() - start:.1f}")
 
 

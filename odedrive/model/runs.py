@@ -65,3 +65,10 @@ def dc_load(params, vin=DC_INPUT, window=DC_WINDOW):
     params = params.at(vin_dc=vin, vin_ac=0.0, ripple=0.0)
     load = modulator.simulate(params, window[1], vbridge=vin * params.rf / params.rin)
     return float(np.mean(load[window[0] * modulator.STEPS:window[1] * modulator.STEPS]))
+
+
+def match_pct(model_v, transistor_v):
+    """Magnitude of the model's departure from the transistors, in % of the latter."""
+    if not abs(transistor_v) >= 1e-3:
+        raise spectrum.SpectrumError(f"whole driver gives {transistor_v} V at the load")
+    return 100 * abs(model_v - transistor_v) / abs(transistor_v)
