@@ -21,7 +21,7 @@ def test_table_shows_values_and_failures():
     row = [(0.0312, None, 1.0)] * (len(thd_long.FREQUENCIES) - 1) + [(float("nan"), "ModelError: diverged", 1.0)]
     text = thd_long.table(params, peaks, [row] * len(peaks), "make thd-long", 60)
     assert "0.0312" in text and "failed (ModelError: diverged)" in text
-    assert f"with {len(peaks)} failed points" in text
+    assert f"and {len(peaks)} points failed" in text
 
 
 def test_levels_from_one_milliwatt_to_full_scale():
