@@ -42,13 +42,24 @@ VSN    inn_s  0 {vcm - vin/2}
 RSN    inn_s  INN 100
 .ends input_source
 
+* as input_source, stepping to vburst from ton to toff with 1 us ramps
+.subckt input_burst INP INN vin=0 vburst=0 ton=1 toff=2 vcm=0.6
+VSP    inp_s  0 pwl(0 {vcm + vin/2} {ton} {vcm + vin/2} {ton + 1u} {vcm + vburst/2}
++                   {toff} {vcm + vburst/2} {toff + 1u} {vcm + vin/2})
+RSP    inp_s  INP 100
+VSN    inn_s  0 pwl(0 {vcm - vin/2} {ton} {vcm - vin/2} {ton + 1u} {vcm - vburst/2}
++                   {toff} {vcm - vburst/2} {toff + 1u} {vcm - vin/2})
+RSN    inn_s  INN 100
+.ends input_burst
+
 * ----------------------------------------------------------------------------
 * Switching clock
 * ----------------------------------------------------------------------------
 
-* 0 to vhigh with 2 ns edges through 50 ohm; it rises at t = 0
-.subckt clock_source CLK fsw=450k vhigh=1.8
-VCLK   clk_s  0 pulse(0 {vhigh} 0 2n 2n {0.5/fsw - 2n} {1/fsw})
+* 0 to vhigh with 2 ns edges through 50 ohm; it rises at t = 0 and, with
+* pulses above 0, stops low after that many periods
+.subckt clock_source CLK fsw=450k vhigh=1.8 pulses=0
+VCLK   clk_s  0 pulse(0 {vhigh} 0 2n 2n {0.5/fsw - 2n} {1/fsw} {pulses})
 RCLK   clk_s  CLK 50
 .ends clock_source
 
