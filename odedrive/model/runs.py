@@ -30,14 +30,19 @@ def whole_periods(params, seconds, frequency, least=2):
     return ratio.numerator * units
 
 
-def thdn(params, frequency=1e3, load_peak=LOAD_PEAK, settle_s=SETTLE_S, record_s=RECORD_S):
-    """THD+N in % at the load for a sine sized for load_peak, and its measured peak."""
+def sine_record(params, frequency=1e3, load_peak=LOAD_PEAK, settle_s=SETTLE_S, record_s=RECORD_S):
+    """Load voltage and its sample rate for a sine sized for load_peak, noise added."""
     params = params.at(vin_ac=load_peak / closed_loop_gain(params), fin=frequency, vin_dc=0.0, ripple=0.0)
     settle = int(round(settle_s * params.fsw))
     record = whole_periods(params, record_s, frequency)
     load = modulator.simulate(params, settle + record)[settle * modulator.STEPS:-1]
     rate = modulator.STEPS * params.fsw
-    load = load + spectrum.band_noise(load.size, rate, params.noise_uvrms)
+    return load + spectrum.band_noise(load.size, rate, params.noise_uvrms), rate
+
+
+def thdn(params, frequency=1e3, load_peak=LOAD_PEAK, settle_s=SETTLE_S, record_s=RECORD_S):
+    """THD+N in % at the load for a sine sized for load_peak, and its measured peak."""
+    load, rate = sine_record(params, frequency, load_peak, settle_s, record_s)
     return spectrum.thdn_pct(load, rate, frequency), spectrum.tone_amplitude(load, rate, frequency)
 
 

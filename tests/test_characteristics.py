@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# test_characteristics.py   datasheet table from a sign-off run
+# ----------------------------------------------------------------------------
+import pytest
+
+from odedrive import characteristics
+from odedrive.waveform import WaveformError
+
+MIN_ROW = {"name": "efficiency", "figure": "efficiency.efficiency_pct", "min": 85, "unit": "%"}
+MAX_ROW = {"name": "supply_dc", "figure": "supply_dc.shift_mv", "max": 1.1, "unit": "mV"}
+SIGMA_ROW = {"name": "offset", "figure": "offset.offset_mv", "min": -20, "max": 20, "statistic": "3sigma"}
+MODEL_ROW = {"name": "thd_n", "figure": "model.thdn_pct", "max": 0.5, "unit": "%"}
+
+
+def values(*items):
+    return [(where, value, "schematic") for where, value in items]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum_row_is_the_least(order):
+    cells = characteristics.row_cells(MIN_ROW, values(("tt", 92.4), ("ff_hot", 89.1), ("ss_cold", 90.2))[::order])
+    assert cells[2] == "92.4"
+    assert cells[3] == "89.1 at ff_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_maximum_row_is_the_greatest(order):
+    cells = characteristics.row_cells(MAX_ROW, values(("tt", 0.34), ("ff_hot", 0.45))[::order])
+    assert cells[3] == "0.45 at ff_hot"
+
+
+def test_three_sigma_span():
+    cells = characteristics.row_cells(SIGMA_ROW, values(("tt seed=1", 1.0), ("tt seed=2", 3.0)))
+    # mean 2, sample sigma 1.414
+    assert cells[2] == "-2.243 to 6.243 (2 seeds)"
+
+
+def test_model_rows_are_marked_model():
+    assert characteristics.row_cells(MODEL_ROW, values(("tt", 0.1)))[4] == "model"
+
+
+def test_row_without_values_says_so():
+    assert characteristics.row_cells(MAX_ROW, [])[2] == "not run"
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nsupply_dc,tt,half,mV,schematic\n")
+    with pytest.raises(WaveformError):
+        characteristics.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(WaveformError):
+        characteristics.read_values(tmp_path / "values.csv")
