@@ -382,3 +382,80 @@ Matching sets three figures beyond the offset row.
      - Met in the settled state. A full-scale run with mismatch must start
        from a settled servo. The servo as built is about half as fast, so it
        takes longer; not rerun.
+
+6. Self-test logic, flow, behaviour benches and model
+-----------------------------------------------------
+
+The counter's testbench, its flow constraints, the benches of supply steps,
+overload and clock loss, and the model brought the cases below. Each was
+worked through from the RTL, the SDC, the model's code or a bench run named
+in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - ST1
+     - rst_n is released near a TCLK edge, so some registers leave reset
+       one clock later than others.
+     - medium
+     - None needed: the enable synchroniser holds the counter in IDLE for
+       two clocks after release, so every register but a synchroniser's
+       first stage reloads its own value. The SDC bounds the asynchronous
+       inputs to 5 ns and checks no hold on them.
+     - ``selftest_reset`` (reset inside a window and a frame, inputs
+       unknown); ``flow_*`` rows.
+     - yes
+   * - ST2
+     - When the 450 kHz clock stops low the carrier runs into the rail.
+       Half B holds and half A oscillates through its comparator at about
+       2.8 MHz, so the load voltage stays regulated (0.728 V at 0.25 V in)
+       at a higher switching loss.
+     - low
+     - None: no DC beyond the regulated level reaches the receiver. A
+       clock-loss detector is not in the plan.
+     - ``clock_loss`` at tt (``benches/behaviour.toml``).
+     - no
+   * - ST3
+     - After an input of 1.5 times full scale the load voltage needs
+       about 62 us to return within 1%.
+     - low
+     - None; the cause was not examined.
+     - ``overload`` at tt (``benches/behaviour.toml``).
+     - no
+   * - MD1
+     - The model's 217 Hz rejection reads 100 to 107 dB at the four
+       corners, because its only supply paths are the bridge's (Ron and the
+       dead-time diode steps). The OTA, bias, carrier centring and
+       common-mode paths are not in it.
+     - medium
+     - None in the model. The figure is a stretch row and is read as the
+       rejection of those paths alone; the transistor rows
+       ``supply_ripple_10k`` and ``supply_dc`` hold the whole circuit.
+     - ``supply_ripple_217`` (stretch, model); ``supply_ripple_10k`` and
+       ``supply_dc`` at four corners.
+     - no
+   * - MD2
+     - The model treats the common-mode servo as ideal and takes the
+       comparators' delay at VDD/2 only, so a common-mode or level-dependent
+       delay error would not show in THD+N.
+     - low
+     - None in the model. The comparator's delay over its input range is
+       held to 20 ns by its own row.
+     - ``comparator_range_delay``; ``model_match`` at four corners.
+     - no
+   * - MD3
+     - No single slipped size found moves the model's THD+N past 0.5%: ten
+       times the dead time gave about 0.15% and ten times Vpp 0.29%.
+     - low
+     - The planted model fault is a slipped decimal in the bias cell's VCM
+       divider, which the transistors see and the model's block runs do
+       not; ``model_match`` then reads 7.9% at tt.
+     - ``[[fault]]`` bias_vcm_decimal against ``model_match``.
+     - yes

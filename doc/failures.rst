@@ -196,6 +196,16 @@ Co-simulation library built under a hidden name
    give a hidden ``.so``, and it exits 0 on errors. Fix: the build runs in a
    folder of its own and moves the library, and the move fails the build.
 
+Unknown read in a known concatenation
+   The reset test first counted unknowns with ``$isunknown({sdo, sdo_valid})``,
+   which Icarus Verilog 13 returns as 1 for a concatenation of known bits.
+   Fix: both benches test the XOR reduction of each output against 1'bx.
+
+Synthesis clock period read in picoseconds
+   The flow copied 17.352 from the SDC into abc's clock period, which it reads
+   in picoseconds. Fix: ``ABC_CLOCK_PERIOD_IN_PS`` is set to 17352 in the
+   flow's settings.
+
 Bias, carrier and servo
 -----------------------
 
@@ -331,6 +341,28 @@ Drift after the change of tolerance
    Fix: 400 settle periods and 16 periods at the counting tolerance before
    the window. With the schematic OTA ss_cold at 0 V still spread by
    1.24 ns; with the extracted OTA every case is steady in CI.
+
+Model
+-----
+
+Crossing read back at its own root
+   The model's comparator crossings were solved to a tolerance and the state
+   handed on sat at the root, where the next stretch could read the same
+   crossing back the other way. Fix: the crossing is pushed just past its
+   tolerance before the state is handed on.
+
+Bench time
+----------
+
+Duty-code cases past their time-out
+   On the machine of these runs a duty-code settle run took 1136 s (tt, 0 V)
+   and 1393 s (ss_cold, 0.1 V), against 361 to 531 s in earlier CI runs, so
+   the ss_cold case with its counting run passed the bench's 30-minute
+   time-out twice. A 40-period run of the settle deck took 89 s with the
+   extracted OTA and 65 s with its schematic, 2.4 times the time a point of
+   an earlier 20-period run took; the comparator's change did not move
+   it (196 and 209 s for 60 periods with the new and the old comparator).
+   Fix: the configuration's patience doubles every time-out.
 
 OTA layout
 ----------

@@ -102,6 +102,22 @@ counter and only then counts with it.
 offset-mismatch benches (`ota_offset` gives its sigma with `signoff sim
 signoff/odedrive.toml ota_offset --corner tt --samples 20`).
 
+`make selftest` runs the duty counter's self-checking testbench and reset
+test in Icarus Verilog (`tb/`, a few seconds) and takes the counter through
+the stock OpenROAD flow on sky130hd (`flow/`, 4 to 6 minutes), printing the
+figures that the self-test and flow rows read.
+
+`make model CORNER=tt TEMP=27 VDD=1.8` runs the model's block benches at that
+condition, fits the Python model of the loop (`odedrive/model/`) and prints
+THD+N, the 217 Hz rejection and the model's agreement with the transistors.
+`make thd-long` sweeps THD+N against level and frequency from one fit at tt
+and records the result in `doc/thd_long.rst`.
+
+`make behaviour` runs the supply-step, overload and clock-loss benches of
+`benches/behaviour.toml`, and `make curves` redraws the datasheet's curves
+(`doc/datasheet.rst`); its duty-code curve reads the last `signoff run` of
+the driver.
+
 `make layout` draws the OTA with `layout/ota.tcl` in Magic, checks DRC and
 LVS through `signoff run signoff/ota.toml --only drc,lvs,pex` and writes the
 extracted netlist to `build/extracted/ota.spice` (about 10 s). `make
@@ -150,7 +166,9 @@ figures.
 | `benches/` | one ngspice deck a bench; the crossing corners |
 | `layout/` | Magic script of the OTA and its picture script |
 | `rtl/` | duty counter and its co-simulation wrapper |
-| `odedrive/` | measurement code |
+| `tb/` | the counter's self-checking testbench, reference model and reset test |
+| `flow/` | OpenROAD flow script, settings and constraints of the counter |
+| `odedrive/` | measurement code; `model/` holds the Python model of the loop |
 | `tests/` | pytest; `faults/` holds the planted faults |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | design review table, failure notes, corner crossings, layout picture |
+| `doc/` | datasheet, design review table, failure notes, corner crossings, curves |
