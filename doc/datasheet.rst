@@ -160,6 +160,21 @@ The OTA's own loop rows are also judged on the extracted OTA alone by
 
 .. include:: characteristics.rst
 
+The THD+N, 217 Hz rejection and agreement rows come from the Python model of
+the loop (``odedrive/model/``), fitted at each corner from block runs made
+inside the one ``model`` bench: the integrator's parts, the OTA's gain and
+pole, the carrier's amplitude and ramp bend, the comparators' delays, the
+bridge's on-resistance and dead time, and the noise bench's output noise.
+Between switching events the model steps the integrator, the OTA's pole,
+the carrier and both filter sides exactly with the matrix exponential, and
+it solves each comparator crossing as a root. THD+N is taken from 20 Hz to
+20 kHz over a Hann-windowed 20 ms record after a 2 ms settle. Besides the
+harmonics it holds the modulator's idle tones and, as an estimate of the
+noise, a seeded white sequence sized from the .noise figure. The model has
+no OTA, bias or common-mode supply path, so its 217 Hz rejection is that of
+the bridge's paths alone. The same bench runs the whole driver at 0.25 V
+for the agreement row.
+
 6. Typical curves
 -----------------
 
@@ -258,6 +273,12 @@ again starts a new window. rst_n clears both outputs at once.
     state      IDLE     |  COUNT, 2049 cycles   |  SHIFT, 24 cycles  | DONE
     sdo_valid  _____________________________________|~~~~~~~~~~~~~~~~~~~|___
     sdo        _____________________________________X A11 X A10 ... X B0 X___
+
+The counter was taken through the stock OpenROAD flow on sky130hd
+(``make flow``): 418 logic cells and 176 tap cells, 4,556 um2 of cells in a
+118.7 x 118.7 um die. Its routed layout is timed one Liberty corner at a
+time with the flow's parasitics and a 5% derate; the asynchronous inputs
+land on synchronisers and are bounded to 5 ns.
 
 ``selftest`` runs the counter's RTL in Icarus Verilog 13. A self-checking
 testbench compares every clock of sdo and sdo_valid with a reference model

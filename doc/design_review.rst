@@ -215,11 +215,11 @@ was not kept.
        window, and the filter's common mode set to its mean at the hand-over.
        With the extracted OTA and the first servo all eight cases were
        steady and met (worst error 0.051%). Since the servo rides on the
-       OTA outputs (DR16) the window at ss_cold and 0.1 V spreads by 1.16 ns
-       and is refused; three attempts are in the failure notes.
-     - ``duty_code`` rows at four corners and both inputs; listed in
-       signoff/pending.
-     - no
+       OTA outputs (DR16) the window at ss_cold and 0.1 V spread by 1.16 ns
+       and was refused; with the comparator's LVT loads (DR23) it spreads
+       by 0.99 ns and is met.
+     - ``duty_code`` rows at four corners and both inputs.
+     - yes
    * - DR19
      - ``supply_ripple_10k`` fell to 23.3 dB at ff_hot. With no ripple on
        the supply the same window read 3.4 mV at 10 kHz, so the start

@@ -159,8 +159,9 @@ Duty-code window unsteady at ss_cold and 0.1 V after the servo change
    1.54 ns), with CINT at 10 pF and the strings at 1 Mohm. Before the servo
    change the same case was steady. The settle run's edges jitter by up to
    8 ns from period to period at trtol 7, and the servo was still taking back
-   the handed-over difference in the window. Not fixed; the row stands in
-   signoff/pending. The attempts:
+   the handed-over difference in the window. Three attempts below left it
+   at 1.16 ns; the fourth change, made for another cause, met it. The
+   attempts:
 
    Attempt 1: the integrator and sense node handed over at their means over
    the last 32 clock edges. Every case got worse (spread 1.31 to 2.51 ns),
@@ -180,6 +181,14 @@ Duty-code window unsteady at ss_cold and 0.1 V after the servo change
    ff_hot and 0 V, with CINT at 10 pF, and one at ss_hot and 0.1 V in CI
    stopped on a time step too small at the supply network's inductor node;
    their reruns went through.
+
+   Met after the comparator's loads were made LVT (short pulse lost at the
+   ss, low-supply, cold crossing, below): the spread read 0.977 and
+   0.989 ns and the errors 0.0003% and 0.017% (``signoff sim
+   signoff/odedrive.toml duty_code --corner ss_cold --at vin=0.1``, a
+   1558 s settle run and a 1325 s counting run). A likely reason is that
+   the comparator's delay no longer moves with its input level; this was
+   not examined further. The margin to the 1 ns check is small.
 
 Duty counter and sampler
 ------------------------
