@@ -72,7 +72,8 @@ def deck(body, header, netlist, vin, root=ROOT):
     """Deck text: the body's title line, header, cells and input, then the body.
 
     A bench's own include without a folder (ota_network.spice) is taken from
-    benches/, because the deck runs in the bench's folder.
+    benches/, because the deck runs in the bench's folder; one that benches/
+    does not hold (start.ic, written by the settle run) stays in that folder.
     """
     title, newline, rest = body.partition("\n")
     if not newline or not title.strip() or title.startswith(("*", ".")):
@@ -80,7 +81,11 @@ def deck(body, header, netlist, vin, root=ROOT):
     lines = [title, f".include {header}", f".include {netlist}"]
     if vin is not None:
         lines.append(f".param vin={vin}")
-    rest = re.sub(r"^\.include\s+([^/$\s]+)\s*$", rf".include {root}/benches/\1", rest, flags=re.MULTILINE)
+    def bench_file(match):
+        name = match.group(1)
+        return f".include {root}/benches/{name}" if (Path(root) / "benches" / name).is_file() else match.group(0)
+
+    rest = re.sub(r"^\.include\s+([^/$\s]+)\s*$", bench_file, rest, flags=re.MULTILINE)
     return "\n".join(lines) + "\n" + rest.replace("$ROOT", str(root))
 
 

@@ -97,6 +97,15 @@ def test_deck_wraps_body():
     ]
 
 
+def test_deck_takes_bench_includes_from_benches_and_keeps_run_files(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ota_network.spice").write_text("* network\n")
+    body = "duty title\n.include ota_network.spice\n.include start.ic\n.end\n"
+    text = duty_bench.deck(body, "/run/header.spice", "/run/cells.spice", None, root=tmp_path)
+    assert f".include {tmp_path}/benches/ota_network.spice" in text.splitlines()
+    assert ".include start.ic" in text.splitlines()
+
+
 @pytest.mark.parametrize("body", ["", "no newline", "* comment first\n.end\n", ".param x=1\n.end\n"])
 def test_deck_without_title_fails(body):
     with pytest.raises(duty_bench.BenchError):
