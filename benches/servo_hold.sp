@@ -32,13 +32,13 @@ vmis  mis xdut.tri 0
 * one 600 us run of this deck at ss_cold, read at the carrier peaks of its
 * last 270 us (the phase at which this run starts). CTR carries the triangle
 * current of Rcen, so at the peak it sits above its mean. AVG, the average
-* of the OTA outputs on which the servo's integrator rides, runs 28 mV above
+* of the OTA outputs on which the servo's integrator rides, runs 27 mV above
 * VCM there.
-.param avg_start = 28.4m
-.param int_start = -9.4m
-.param ctr_start = -2.1m
-.param sense_start = -0.8m
-.param tri_start = 146m
+.param avg_start = 27.3m
+.param int_start = -11.5m
+.param ctr_start = -3.8m
+.param sense_start = -1.6m
+.param tri_start = 144m
 .ic v(xdut.xsrv.avg)={vcm_start + avg_start}
 .ic v(xdut.xsrv.int)={vcm_start + int_start}  v(xdut.ctr)={vcm_start + ctr_start}
 .ic v(xdut.xsrv.sense)={vcm_start + sense_start}  v(xdut.tri)={vcm_start + tri_start}

@@ -160,6 +160,21 @@ The OTA's own loop rows are also judged on the extracted OTA alone by
 
 .. include:: characteristics.rst
 
+In the netlist column, schematic means that the blocks other than the OTA
+were simulated from their schematics, with the OTA extracted wherever the
+bench holds it; configured means the netlist that the configuration names
+for the bench (the extracted OTA for the loop rows, the RTL and the routed
+counter for the self-test and flow rows).
+
+In that run the duty-code cases did not run, because their counting deck
+looked for its start state in the wrong folder (mended since), and
+``servo_hold`` read -0.104% against its 0.1% limit, because its written
+start state predates the comparator's change; from a state taken again it
+reads -0.058%. The duty-code figures below
+come from single runs of ``signoff sim signoff/odedrive.toml duty_code``.
+
+DUTY_CODE_RUNS
+
 The THD+N, 217 Hz rejection and agreement rows come from the Python model of
 the loop (``odedrive/model/``), fitted at each corner from block runs made
 inside the one ``model`` bench: the integrator's parts, the OTA's gain and
@@ -205,11 +220,8 @@ The curves below are made by ``make curves`` (``odedrive/curves.py``) and
    The model's load spectrum for a 1 kHz tone at 10 mW, from the block runs
    of the model bench at tt (``make curves``).
 
-.. figure:: duty_codes.png
-
-   Duty-code error of both halves at the four corners and both inputs,
-   from the values of the clean-clone CI run (schematic blocks, extracted
-   OTA, counter co-simulated). A missing bar is a case that gave no code.
+The duty-code error at the four corners (``make curves``, from a sign-off
+run's values) is not drawn: the last CI run gave no duty-code value.
 
 7. Self-test
 ------------

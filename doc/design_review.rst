@@ -234,7 +234,8 @@ was not kept.
      - medium
      - An own row in the driver's configuration holds the bridge common
        mode within 0.1% of VDD at ss_cold with the source 3% above the sink.
-     - ``servo_hold`` row at ss_cold (-0.039% with the extracted OTA).
+     - ``servo_hold`` row at ss_cold (-0.058% with the extracted OTA and the
+       comparator's LVT loads).
      - yes
    * - DR21
      - ``make sim`` ran for up to 21 minutes and printed nothing.

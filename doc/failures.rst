@@ -408,3 +408,12 @@ Servo hold refused with the extracted OTA
    with the extracted OTA the servo settles with CTR about 20 mV higher, so
    the run was still settling. Fix: the state was taken again from a 600 us
    run with the extracted OTA. The row now reads -0.042% (drift 0.13%).
+
+Servo hold start state taken before the comparator's change
+   In the clean-clone CI run after the comparator's loads were made LVT,
+   ``servo_hold`` read -0.104% of VDD against 0.1%, with the common mode
+   still moving by 0.09% between its two windows. Cause: the written start
+   state came from a run with the old comparator. A new 600 us run of the
+   deck at ss_cold held INT 11.5 mV and CTR 3.8 mV below VCM at the carrier
+   peaks (against 9.4 and 2.1 mV). Fix: the deck starts from those values;
+   it then reads -0.058% with INT moving by 0.08 mV.

@@ -6,13 +6,13 @@
     python3 -m odedrive.characteristics VALUES_CSV RUN OUT_RST LIMITS_TOML [...]
 
 Each row of the limits files gets its limit, its figure at tt and its worst
-corner. A row judged as mean and three sigma over seeds gives that span. A
+corner. A row judged as mean and three sigma over seeds gives the span that
+signoff reports. A
 row with no value says so.
 """
 
 import argparse
 import csv
-import statistics
 import tomllib
 from pathlib import Path
 
@@ -62,11 +62,11 @@ def worst(spec, values):
 
 
 def three_sigma(values):
+    """The span that signoff gives as mean minus and plus three sigma."""
     numbers = [value for _, value, _ in values]
-    if len(numbers) < 2:
-        raise WaveformError("a three-sigma row needs two or more samples")
-    mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
-    return f"{mean - 3 * sigma:.4g} to {mean + 3 * sigma:.4g} ({len(numbers)} seeds)"
+    if len(numbers) != 2:
+        raise WaveformError(f"a three-sigma row gives its two bounds, not {len(numbers)} values")
+    return f"{min(numbers):.4g} to {max(numbers):.4g} ({values[0][0]})"
 
 
 def row_cells(spec, values):

@@ -29,10 +29,15 @@ def test_worst_of_a_maximum_row_is_the_greatest(order):
     assert cells[3] == "0.45 at ff_hot"
 
 
-def test_three_sigma_span():
-    cells = characteristics.row_cells(SIGMA_ROW, values(("tt seed=1", 1.0), ("tt seed=2", 3.0)))
-    # mean 2, sample sigma 1.414
-    assert cells[2] == "-2.243 to 6.243 (2 seeds)"
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_span(order):
+    bounds = values(("tt, 3sigma of 20 samples", 8.1), ("tt, 3sigma of 20 samples", -6.2))[::order]
+    assert characteristics.row_cells(SIGMA_ROW, bounds)[2] == "-6.2 to 8.1 (tt, 3sigma of 20 samples)"
+
+
+def test_three_sigma_needs_two_bounds():
+    with pytest.raises(WaveformError):
+        characteristics.row_cells(SIGMA_ROW, values(("tt", 1.0)))
 
 
 def test_model_rows_are_marked_model():

@@ -32,47 +32,66 @@ leaf cell under `cells/`; `spice/odedrive.spice` wires them.
 
 ## 2. Results
 
-The table gives each row of the specification's limits as measured by
-`signoff run signoff/odedrive.toml` in the clean-clone CI run of this
-release, at the four corners of the limits file (tt 1.8 V 27 C; ss_cold
-1.62 V -20 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C). The typical column and
-the worst corner come from that run's table
-(build/signoff/odedrive/spec/table.md). In every whole-driver run the OTA is
-its extracted layout and the other blocks are schematics (marked "sch + ext
-OTA"). The OTA's own loop rows are also judged by `signoff run
-signoff/ota.toml` on the extracted OTA alone. The model is not built.
+The table gives each row of the specification's limits and the driver's own
+rows as measured by `signoff run signoff/odedrive.toml` in the clean-clone CI run of commit 6b5fc41, at the
+four corners of the limits file (tt 1.8 V 27 C; ss_cold 1.62 V -20 C; ss_hot
+1.62 V 85 C; ff_hot 1.98 V 85 C). In every whole-driver bench the OTA is its
+extracted layout and the other blocks are schematics; signoff marks the
+figure by the cells it judges. Rows read from the Python model are marked
+model. The OTA's own loop rows are also judged by `signoff run
+signoff/ota.toml` on the extracted OTA alone. The same table, generated from
+that run's values by `make characteristics`, is section 5 of
+`doc/datasheet.rst`.
 
-| row | limit | tt | worst corner | netlist | bench |
+| row | limit | tt | worst corner | netlist | unit |
 |---|---|---|---|---|---|
-| gain | 2.88 to 2.94 V/V | 2.907 V/V | tt only | sch + ext OTA | transfer |
-| full_scale | 1.426 V or more | 1.4538 V | 1.4534 V, ss_cold | sch + ext OTA | full_scale |
-| pwm_loop_stability | 0.5% or less | 0.20% | 0.41%, ss_cold | sch + ext OTA | full_scale |
-| efficiency | 85% or more | 92.4% | 89.1%, ff_hot | sch + ext OTA | efficiency |
-| quiescent | 2.0 mW or less | 0.483 mW | tt only | sch + ext OTA | quiescent |
-| supply_ripple_10k | 20 dB or more | 46.4 dB | 46.4 dB, tt | sch + ext OTA | ripple_10k |
-| supply_dc | 1.1 mV or less | 0.342 mV | 0.453 mV, ff_hot | sch + ext OTA | supply_dc |
-| offset | +-20 mV, mean +-3 sigma | -6.3 to +8.1 mV (20 seeds) | tt only | sch + ext OTA | offset |
-| duty_code_a, duty_code_b | 0.2% or less | 0.036% | ss_cold 0.1 V refused as unsteady (pending); 0.036% worst of the other seven | sch + ext OTA | duty_code |
-| ota_stability | 60 deg or more | 84.5 deg | 72.3 deg, ff_hot | extracted | ota_loop |
-| cmfb_stability | 45 deg or more | 72.2 deg | 64.8 deg, ff_hot | extracted | ota_loop |
-| carrier_stability | 60 deg or more | 83.2 deg | 82.8 deg, ff_hot | schematic | carrier_loop |
-| carrier_servo_stability | 60 deg or more | 74.2 deg | 71.0 deg, ss_hot | schematic | carrier_loop |
-| bias_startup | 10 us or less | 0 us | 0 us | schematic | startup |
-| driver_startup | 200 us or less | 47.2 us | 55.0 us, ss_hot | sch + ext OTA | startup |
-| output_noise (stretch) | 60 uVrms or less | 40.5 uVrms | 46.1 uVrms, ss_hot | sch + ext OTA | noise |
-| servo_hold (own row) | +-0.1% of VDD | | -0.053%, ss_cold only | sch + ext OTA | servo_hold |
-| thd_n, model_match, supply_ripple_217 | | model not built | | | model |
-| selftest and flow rows | | not built | | | selftest, flow |
+| efficiency | 85 or more | 92.44 | 89.08 at ff_hot | schematic | % |
+| supply_ripple_10k | 20 or more | 47.67 | 41.91 at ss_hot | schematic | dB |
+| supply_dc | 1.1 or less | 0.0419 | 0.3952 at ff_hot | schematic | mV |
+| offset | -20 to 20 | -6.207 to 8.129 (tt, 3sigma of 20 samples) | tt only | schematic | mV |
+| quiescent | 2 or less | 0.4825 | tt only | schematic | mW |
+| duty_code_a | 0.2 or less | not run |  |  | % of period |
+| duty_code_b | 0.2 or less | not run |  |  | % of period |
+| thd_n | 0.5 or less | 0.03368 | 0.03912 at ff_hot | model | % |
+| supply_ripple_217 | 50 or more | 101.4 | 99.92 at ff_hot | model | dB |
+| output_noise | 60 or less | 40.49 | 46.05 at ss_hot | schematic | uVrms |
+| model_match | 2 or less | 0.004053 | 0.05041 at ff_hot | model | % |
+| gain | 2.88 to 2.94 | 2.908 | tt only | schematic | V/V |
+| full_scale | 1.426 or more | 1.454 | 1.454 at ss_hot | schematic | V |
+| pwm_loop_stability | 0.5 or less | 0.1152 | 0.2562 at ss_hot | schematic | % of period |
+| ota_stability | 60 or more | 84.54 | 72.32 at ff_hot | configured | deg |
+| cmfb_stability | 45 or more | 72.17 | 64.81 at ff_hot | configured | deg |
+| carrier_stability | 60 or more | 83.16 | 82.78 at ff_hot | schematic | deg |
+| carrier_servo_stability | 60 or more | 74.17 | 70.97 at ss_hot | schematic | deg |
+| bias_startup | 10 or less | 0 | 0 at tt | schematic | us |
+| driver_startup | 200 or less | 48.29 | 55.83 at ss_hot | schematic | us |
+| selftest_bench | 0 or less | 0 | tt only | configured |  |
+| selftest_reset | 0 or less | 0 | tt only | configured |  |
+| flow_setup_slow | 0 or more | 3.501 | tt only | configured | ns |
+| flow_hold_slow | 0 or more | 0.5863 | tt only | configured | ns |
+| flow_setup_fast | 0 or more | 4.363 | tt only | configured | ns |
+| flow_hold_fast | 0 or more | 0.1412 | tt only | configured | ns |
+| flow_drc | 0 or less | 0 | tt only | configured |  |
+| servo_hold | -0.1 to 0.1 |  | -0.1044 at ss_cold | schematic | % of VDD |
+| comparator_range_delay | 20 or less | 12.6 | 16.51 at ss_cold | schematic | ns |
 
-The output noise is an estimate from .noise of the linearized loop, because
-ngspice has no periodic noise analysis. The rows that are not met, and every
-part not built yet, are listed with their reasons in `signoff/pending`, which
-CI prints. The common-mode servo's integrator rides on the average of the
-OTA outputs, so the carrier's centre starts at the OTA's output common mode
-and at full scale both halves switch in every period from the written state
-at all four corners (doc/failures.rst, half A stuck high at full scale). The
-one-off runs at the corner crossings are in doc/corners.rst, and the
-full-scale runs with mismatch seeds in doc/design_review.rst (section 5).
+In the netlist column, schematic means that the blocks other than the OTA
+were simulated from their schematics, with the OTA extracted wherever the
+bench holds it; configured means the netlist that the configuration names
+(the extracted OTA for the loop rows, the RTL and the routed counter for the
+self-test and flow rows). The output noise is an estimate from .noise of the
+linearized loop, because ngspice has no periodic noise analysis.
+
+That run failed on two items, both mended after it. The eight duty-code
+cases did not run, because their counting deck looked for its start state
+in `benches/` instead of its run folder. `servo_hold` read -0.104% of VDD
+against its 0.1% limit, because its written start state was taken before
+the comparator's loads were made LVT; from a state taken again it reads
+-0.058% (`signoff sim signoff/odedrive.toml servo_hold --corner ss_cold`).
+The duty-code figures from single runs since are: ss_cold at 0.1 V, 0.0003% (A) and 0.017% (B) with a window
+spread of 0.99 ns; DUTY_TT. The one-off runs at the corner crossings are in
+doc/corners.rst, and the supply-step, overload and clock-loss runs in
+section 9 of the datasheet.
 
 ## 3. Getting started
 
@@ -94,9 +113,11 @@ python3 -m pip install -r requirements.txt && make test
 
 `make sim` names its three runs as they start (the gain from `transfer`, and
 `duty_code` at 0 V and 0.1 V in) and prints the gain and both duty codes with
-their errors when all three end. It took 9 minutes 17 s at tt, because each
-duty-code run settles the loop for 400 periods without the co-simulated
-counter and only then counts with it.
+their errors when all three end. It took 9 minutes 17 s at tt on the machine
+of earlier runs; on the machine of the last CI run it was not timed, and the
+duty-code runs' times there suggest about 2.5 times as long. Each duty-code
+run settles the loop for 400 periods without the co-simulated counter and
+only then counts with it.
 
 `make ota` runs the OTA's AC, stability, start-up, common-mode and
 offset-mismatch benches (`ota_offset` gives its sigma with `signoff sim
@@ -134,8 +155,9 @@ and nulling resistors are mirrored.
 The project is signed off by the `signoff` command, which is required and is
 installed on the machine image: `signoff run signoff/odedrive.toml` runs every
 bench at the four corners of the limits file, with 20 mismatch seeds for the
-offset row, and reruns the planted carrier fault. Only a last line of SIGNOFF PASS
-means signed off. SIGNOFF OPEN means that everything that failed is in
+offset row, and reruns the three planted faults (the carrier's Miller
+capacitor, the bias cell's VCM divider and the counter's window). Only a
+last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in
 `signoff/pending`.
 
 `signoff run signoff/ota.toml` gates the drawn OTA on DRC (KLayout's deck and
@@ -146,12 +168,13 @@ corners, and reruns its planted layout fault. Every whole-loop bench of
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
 every configuration in `signoff/`. The last clean-clone CI run, with an empty
-HOME, took 1672 s (28 minutes) on 8 cores and ended SIGNOFF OPEN for the
-driver and SIGNOFF PASS for the OTA. The spec check took 1635 s and the rerun
-of the planted carrier fault 8 s. The duty-code runs set that time: each
-took a settle run of 435 to 631 s and a counting run of 445 to 708 s, with
-all eight cases running side by side with the other benches. The other
-benches take 30 to 200 s a run (`rusage` at the end of each run's log).
+HOME, took 3437 s (57 minutes) on 8 cores, above the 30-minute aim, and
+ended SIGNOFF FAIL for the driver (the two items above) and SIGNOFF PASS for
+the OTA. Its spec check took 3106 s and the three planted faults 269 s. The
+duty-code cases set that time: on this machine a settle run takes 1136 to
+1558 s and a counting run about 1300 s, 2.4 to 3 times what the same runs
+took in earlier CI runs (doc/failures.rst, bench time), so the driver's
+configuration doubles every time-out.
 
 `benches/crossings.toml` adds the four corner crossings to the driver's
 configuration for one-off runs; `doc/corners.rst` gives their command and
