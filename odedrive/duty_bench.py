@@ -81,6 +81,7 @@ def deck(body, header, netlist, vin, root=ROOT):
     lines = [title, f".include {header}", f".include {netlist}"]
     if vin is not None:
         lines.append(f".param vin={vin}")
+
     def bench_file(match):
         name = match.group(1)
         return f".include {root}/benches/{name}" if (Path(root) / "benches" / name).is_file() else match.group(0)
