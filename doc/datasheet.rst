@@ -173,7 +173,27 @@ start state predates the comparator's change; from a state taken again it
 reads -0.058%. The duty-code figures below
 come from single runs of ``signoff sim signoff/odedrive.toml duty_code``.
 
-DUTY_CODE_RUNS
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - case
+     - error A, %
+     - error B, %
+     - window spread, ns
+     - run
+   * - ss_cold, 0.1 V
+     - 0.0003
+     - 0.017
+     - 0.99
+     - before the folder was mended
+   * - tt, 0 V
+     - 0.0057
+     - 0.0057
+     - 0.26
+     - after it
+
+The other six cases were not run with the comparator's LVT loads.
 
 The THD+N, 217 Hz rejection and agreement rows come from the Python model of
 the loop (``odedrive/model/``), fitted at each corner from block runs made
