@@ -186,12 +186,12 @@ come from single runs of ``signoff sim signoff/odedrive.toml duty_code``.
      - 0.0003
      - 0.017
      - 0.99
-     - before the folder was mended
+     - before the model's change to the deck builder
    * - tt, 0 V
      - 0.0057
      - 0.0057
      - 0.26
-     - after it
+     - with the mended deck builder
 
 The other six cases were not run with the comparator's LVT loads.
 

@@ -88,11 +88,12 @@ in `benches/` instead of its run folder. `servo_hold` read -0.104% of VDD
 against its 0.1% limit, because its written start state was taken before
 the comparator's loads were made LVT; from a state taken again it reads
 -0.058% (`signoff sim signoff/odedrive.toml servo_hold --corner ss_cold`).
-The duty-code figures from single runs since are: ss_cold at 0.1 V,
-0.0003% (A) and 0.017% (B) with a window spread of 0.99 ns (before the
-counting deck's folder was mended); tt at 0 V, 0.0057% and 0.0057% with a
-spread of 0.26 ns (after it; 910 s settle, 841 s count). The other six cases
-were not run again. The one-off runs at the corner crossings are in
+Two single duty-code runs with the comparator's LVT
+loads give: ss_cold at 0.1 V, 0.0003% (A) and 0.017% (B) with a window
+spread of 0.99 ns (made before the deck builder's change that broke CI);
+tt at 0 V, 0.0057% and 0.0057% with a spread of 0.26 ns (with the mended
+builder; 910 s settle, 841 s count). The other six cases were not run with
+the new comparator. The one-off runs at the corner crossings are in
 doc/corners.rst, and the supply-step, overload and clock-loss runs in
 section 9 of the datasheet.
 
