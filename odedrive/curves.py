@@ -11,7 +11,6 @@
 
 import argparse
 import csv
-import re
 from pathlib import Path
 
 import matplotlib
@@ -20,36 +19,12 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from odedrive.model import fit  # noqa: E402
 from odedrive.settling import moving_average  # noqa: E402
 from odedrive.waveform import WaveformError, read_table  # noqa: E402
 
 TSW = 1 / 450e3
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-
-
-def figures(path):
-    """The name = value lines of a bench log."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise WaveformError(f"{path}: {error}") from error
-    values = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise WaveformError(f"{path}: {line!r} is not a number") from error
-    return values
-
-
-def need(values, name, source):
-    if name not in values:
-        raise WaveformError(f"{source}: no figure {name}")
-    return values[name]
 
 
 def axes(title, xlabel, ylabel):
@@ -76,8 +51,11 @@ def efficiency(png, folders):
     points = []
     for folder in folders:
         log = Path(folder) / "post.log"
-        values = figures(log)
-        points.append((need(values, "load_power_mw", log), need(values, "efficiency_pct", log)))
+        try:
+            values = fit.read_figures(log.read_text(), ("load_power_mw", "efficiency_pct"), log)
+        except (OSError, fit.FitError) as error:
+            raise WaveformError(str(error)) from error
+        points.append((values["load_power_mw"], values["efficiency_pct"]))
     if len(points) < 2:
         raise WaveformError("fewer than two efficiency runs")
     points.sort()

@@ -7,15 +7,17 @@ from odedrive import curves
 from odedrive.waveform import WaveformError
 
 
-def test_figures_read_from_a_log(tmp_path):
-    (tmp_path / "post.log").write_text("power_mw = 23.1\nnoise line\nefficiency_pct = 86.5\n")
-    assert curves.figures(tmp_path / "post.log") == {"power_mw": 23.1, "efficiency_pct": 86.5}
-
-
 def test_garbled_figure_fails(tmp_path):
-    (tmp_path / "post.log").write_text("efficiency_pct = eighty\n")
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text("load_power_mw = 20\nefficiency_pct = eighty\n")
     with pytest.raises(WaveformError):
-        curves.figures(tmp_path / "post.log")
+        curves.efficiency(tmp_path / "out.png", [tmp_path / "a", tmp_path / "b"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        curves.efficiency(tmp_path / "out.png", [tmp_path / "a", tmp_path / "b"])
 
 
 def test_missing_figure_fails(tmp_path):
