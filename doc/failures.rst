@@ -417,3 +417,11 @@ Servo hold start state taken before the comparator's change
    deck at ss_cold held INT 11.5 mV and CTR 3.8 mV below VCM at the carrier
    peaks (against 9.4 and 2.1 mV). Fix: the deck starts from those values;
    it then reads -0.058% with INT moving by 0.08 mV.
+
+Counting deck's start state looked for in benches/
+   In the clean-clone CI run every duty-code case stopped at its counting
+   run with "Could not find include file benches/start.ic". Cause: the deck
+   builder had been changed to take every include without a folder from
+   benches/, for the model's block decks, and the counting deck's start.ic
+   is written in the run folder. Fix: an include is taken from benches/ only
+   where benches/ holds that file; a tt run at 0 V then met both rows.
