@@ -7,6 +7,8 @@
     python3 -m odedrive.curves efficiency PNG RUN_FOLDER [RUN_FOLDER ...]
     python3 -m odedrive.curves duty-codes VALUES_CSV PNG
     python3 -m odedrive.curves spectrum MODEL_FOLDER PNG
+
+thd_sweep draws the model's THD+N sweep for odedrive.model.thd_long.
 """
 
 import argparse
@@ -105,6 +107,20 @@ def spectrum(folder, png, vdd=1.8):
     figure, axis = axes("Model load spectrum, 1 kHz at 10 mW, tt", "frequency (Hz)", "level against the tone (dB)")
     axis.semilogx(frequency[inside], 10 * np.log10(power[inside] / reference), linewidth=0.7)
     axis.set_ylim(-160, 5)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def thd_sweep(series, png):
+    """Model's THD+N against frequency, one line a level: series of (label, frequencies, values)."""
+    if not series:
+        raise WaveformError("no THD+N series")
+    figure, axis = axes("Model THD+N against frequency, tt", "frequency (Hz)", "THD+N (%)")
+    for label, frequencies, values in series:
+        if len(frequencies) != len(values) or not len(values):
+            raise WaveformError(f"{label}: {len(frequencies)} frequencies and {len(values)} values")
+        axis.loglog(frequencies, values, "o-", markersize=3, label=label)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(png)
 

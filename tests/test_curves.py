@@ -46,3 +46,19 @@ def test_duty_codes_unknown_corner_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nduty_code_a,fast vin=0,0.01,%,schematic\n")
     with pytest.raises(WaveformError):
         curves.duty_codes(tmp_path / "values.csv", tmp_path / "out.png")
+
+
+def test_thd_sweep_is_drawn(tmp_path):
+    curves.thd_sweep([("1 mW", [20, 2e4], [0.1, 0.01]), ("20 mW", [20, 2e4], [0.2, float("nan")])], tmp_path / "out.png")
+    assert (tmp_path / "out.png").read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+
+
+def test_thd_sweep_of_unequal_lengths_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        curves.thd_sweep([("1 mW", [20, 100, 2e4], [0.1, 0.01])], tmp_path / "out.png")
+
+
+def test_thd_sweep_without_series_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        curves.thd_sweep([], tmp_path / "out.png")
+

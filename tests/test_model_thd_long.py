@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_model_thd_long.py   THD+N record table and plot
+# test_model_thd_long.py   THD+N record table
 # ----------------------------------------------------------------------------
-import struct
-import zlib
-
 import numpy as np
 
-from odedrive.model import plot, thd_long
+from odedrive.model import thd_long
 from odedrive.model.loop import Parameters
 
 
@@ -28,14 +25,3 @@ def test_levels_from_one_milliwatt_to_full_scale():
     peaks = thd_long.load_peaks(Parameters())
     assert peaks[0][1] == np.sqrt(2 * 1e-3 * 32)
     assert peaks[-1][1] > peaks[-2][1]
-
-
-def test_plot_is_a_png_of_its_size():
-    data = plot.loglog([("1 mW", [20, 2e4], [0.1, 0.01])], [(20, "20"), (2e4, "20k")], [(1e-3, "0.001"), (1, "1")],
-                       "THD+N", size=(200, 120))
-    assert data.startswith(b"\x89PNG\r\n\x1a\n")
-    width, height = struct.unpack(">II", data[16:24])
-    assert (width, height) == (200, 120)
-    start = data.index(b"IDAT") + 4
-    length = struct.unpack(">I", data[start - 8:start - 4])[0]
-    assert len(zlib.decompress(data[start:start + length])) == 120 * (1 + 200 * 3)

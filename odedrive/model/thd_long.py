@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from odedrive.model import bench, fit, plot, runs
+from odedrive import curves
+from odedrive.model import bench, fit, runs
+from odedrive.waveform import WaveformError
 
 ROOT        = Path(__file__).resolve().parents[2]
 LEVELS_MW   = (1, 3, 10, 20)
@@ -120,9 +122,7 @@ def main(argv=None):
     command = "make thd-long"
     (args.out / "thd_long.rst").write_text(table(params, peaks, results, command, seconds))
     series = [(label.split(" (")[0], FREQUENCIES, [value for value, _, _ in row]) for (label, _), row in zip(peaks, results)]
-    x_ticks = [(20, "20"), (100, "100"), (1e3, "1k"), (1e4, "10k"), (2e4, "20k")]
-    y_ticks = [(1e-3, "0.001"), (1e-2, "0.01"), (1e-1, "0.1"), (1, "1")]
-    (args.out / "thd_long.png").write_bytes(plot.loglog(series, x_ticks, y_ticks, "THD+N (%) against frequency (Hz), tt"))
+    curves.thd_sweep(series, args.out / "thd_long.png")
     for (label, _), row in zip(peaks, results):
         print(label, " ".join(f"{value:.4g}" if reason is None else "failed" for value, reason, _ in row))
     print(f"thd_long: {len(jobs)} points in {seconds:.0f} s")
@@ -132,5 +132,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (fit.FitError, OSError) as error:
+    except (fit.FitError, WaveformError, OSError) as error:
         sys.exit(f"thd_long: {error}")
