@@ -14,14 +14,20 @@ duty_code count: whole driver, samplers and counter through d_cosim
 * The settle run's looser tolerance places the edges up to a few ns apart
 * from this run's, and the servo then takes the difference back. With the
 * window 16 periods in, the high times fell by 1.2 ns across it at ss_cold
-* and 0.1 V in, so TCLK and the saved window start 32 periods in. TCLK then
-* runs at exactly 2049/16 times the switching frequency, so the edges walk
-* across the clock phase.
+* and 0.1 V in; 32 periods in, they still spread by 1.03 ns at ss_hot and
+* 0.1 V in, and 48 periods in by 0.80 ns at most over the eight cases. TCLK
+* and the saved window therefore start 48 periods in. TCLK then runs at
+* exactly 2049/16 times the switching frequency, so the edges walk across
+* the clock phase.
+*
+* KLU, as in the settle run: 4 periods at tt took 97.7 s against 123.7 s with
+* Sparse 1.3, and the two high times agreed within 0.05 ns.
+.options klu
 .param vsupply={vdd}
 .param fsw=450k
 .param tsw={1 / fsw}
 .param ttclk={tsw * 16 / 2049}
-.param tclk0={32 * tsw}
+.param tclk0={48 * tsw}
 .param ten={tclk0 + 2.25 * ttclk}
 .param tstop={tclk0 + 2090 * ttclk}
 .include $ROOT/spice/odedrive.spice

@@ -14,6 +14,11 @@ duty_code settle: whole driver with loaded samplers, no XSPICE device
 * 200 periods at ss_hot, but the counting window still spread by 0.84 ns (tt)
 * and 1.03 ns (ss_hot) at 0.1 V in after a 200-period settle, and by 0.74 ns
 * and 0.93 ns after 400, so 400 periods are run.
+*
+* KLU solves the matrix about 25% faster than Sparse 1.3 here (20 periods at
+* tt: 40.6 s against 54.2 s), and both decks use it so the hand-over meets
+* the same solver.
+.options klu
 .param vsupply={vdd}
 .param tsw={1 / 450k}
 .param periods=400

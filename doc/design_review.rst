@@ -205,19 +205,23 @@ was not kept.
      - ``duty_code`` is a command bench. A settle run of 400 periods without
        XSPICE devices writes its node voltages, and the counting run with the
        counter starts from them at the default tolerance.
-     - ``duty_code`` rows; run times of 6.7 to 9.4 minutes a case.
+     - ``duty_code`` rows; run times of 6.7 to 9.4 minutes a case on the
+       machine of the early CI runs, and 32 to 43 minutes a case with all
+       eight at once on the machine of the later ones.
      - yes
    * - DR18
      - No code was read at ss_hot 0.1 V and ff_hot 0 V, because the duty
        moved 1.0 to 1.6 ns over the window.
      - high
-     - 400 settle periods, 32 periods at the counting tolerance before the
+     - 400 settle periods, 48 periods at the counting tolerance before the
        window, and the filter's common mode set to its mean at the hand-over.
        With the extracted OTA and the first servo all eight cases were
        steady and met (worst error 0.051%). Since the servo rides on the
        OTA outputs (DR16) the window at ss_cold and 0.1 V spread by 1.16 ns
-       and was refused; with the comparator's LVT loads (DR23) it spreads
-       by 0.99 ns and is met.
+       and was refused; with the comparator's LVT loads (DR23) it spread
+       by 0.99 ns, and ss_hot at 0.1 V by 1.03 ns with 32 periods before
+       the window. With 48 the eight cases spread by 0.24 to 0.80 ns and
+       met (worst error 0.051%).
      - ``duty_code`` rows at four corners and both inputs.
      - yes
    * - DR19

@@ -190,6 +190,16 @@ Duty-code window unsteady at ss_cold and 0.1 V after the servo change
    the comparator's delay no longer moves with its input level; this was
    not examined further. The margin to the 1 ns check is small.
 
+   Refused again at ss_hot and 0.1 V: with all eight cases run at once
+   (``signoff sim signoff/odedrive.toml duty_code --corner C --at vin=V``,
+   both decks with KLU), ss_hot at 0.1 V spread by 1.03 ns, both halves
+   falling together by about 1 ns with a ring on top, while the other seven
+   spread by 0.44 to 0.82 ns. Cause: the servo was still taking back the
+   hand-over step (1.47 ns on half A) in the window. Fix: TCLK and the
+   window 48 periods into the counting run. Hand reruns of the counting deck
+   from each case's settle state gave spreads of 0.24 to 0.80 ns (worst
+   ss_cold at 0.1 V) and errors of 0.0053% to 0.051% in all eight cases.
+
 Duty counter and sampler
 ------------------------
 
@@ -372,6 +382,16 @@ Duty-code cases past their time-out
    an earlier 20-period run took; the comparator's change did not move
    it (196 and 209 s for 60 periods with the new and the old comparator).
    Fix: the configuration's patience doubles every time-out.
+
+Duty-code cases past a 60-minute time-out in CI
+   In the next clean-clone CI run three of the eight duty-code cases had not
+   finished after 60 minutes (30 minutes, doubled); the other five met.
+   With all eight cases at once on 8 cores of this machine a case took 32
+   to 43 minutes (settle runs 950 to 1317 s, counting runs 910 to 1287 s).
+   Fix: both decks use KLU, which took 25% off a 20-period settle run and
+   21% off a 4-period counting run, and the bench's time-out is 75 minutes,
+   doubled. The counting run is a third longer since its window moved to
+   48 periods in.
 
 OTA layout
 ----------
