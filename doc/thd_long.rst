@@ -9,7 +9,7 @@ The table gives the model's THD+N in % from one fit of the block runs at tt
 record holds at least 20 ms and two whole cycles after a 2 ms settle. Besides
 the harmonics, the residue holds the modulator's idle tones and, as an
 estimate of the noise, a seeded sequence sized from the noise bench's .noise
-figure (40.5 uVrms at the load). The sweep ran in 17.5 minutes
+figure (40.5 uVrms at the load). The sweep ran in 3.8 minutes
 under ``make thd-long``, and 0 points failed.
 
 THD+N (%) at each level and frequency is given below.
