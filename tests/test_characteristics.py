@@ -57,3 +57,18 @@ def test_garbled_values_fail(tmp_path):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(WaveformError):
         characteristics.read_values(tmp_path / "values.csv")
+
+
+def test_markdown_table_has_a_line_a_row():
+    rows = {"efficiency": values(("tt", 92.4), ("ff_hot", 89.1))}
+    lines = characteristics.markdown([MIN_ROW, MAX_ROW], rows).splitlines()
+    assert lines[2] == "| efficiency | 85 or more | 92.4 | 89.1 at ff_hot | schematic | % |"
+    assert lines[3] == "| supply_dc | 1.1 or less | not run |  |  | mV |"
+    assert len(lines) == 4
+
+
+def test_markdown_needs_dash_as_out(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nefficiency,tt,92.4,%,schematic\n")
+    with pytest.raises(SystemExit):
+        characteristics.main(["--markdown", str(tmp_path / "values.csv"), "run", "out.md", "limits.toml"])
+
