@@ -166,34 +166,11 @@ bench holds it; configured means the netlist that the configuration names
 for the bench (the extracted OTA for the loop rows, the RTL and the routed
 counter for the self-test and flow rows).
 
-In that run the duty-code cases did not run, because their counting deck
-looked for its start state in the wrong folder (mended since), and
-``servo_hold`` read -0.104% against its 0.1% limit, because its written
-start state predates the comparator's change; from a state taken again it
-reads -0.058%. The duty-code figures below
-come from single runs of ``signoff sim signoff/odedrive.toml duty_code``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - case
-     - error A, %
-     - error B, %
-     - window spread, ns
-     - run
-   * - ss_cold, 0.1 V
-     - 0.0003
-     - 0.017
-     - 0.99
-     - before the model's change to the deck builder
-   * - tt, 0 V
-     - 0.0057
-     - 0.0057
-     - 0.26
-     - with the mended deck builder
-
-The other six cases were not run with the comparator's LVT loads.
+Every row was met in that run. Each duty-code case settles the loop for 400
+periods without the co-simulated counter and then counts in a run that
+starts the window 48 periods in; the highest high-time spread over the
+window was 0.80 ns (ss_cold, 0.1 V) against the bench's 1 ns steadiness
+check.
 
 The THD+N, 217 Hz rejection and agreement rows come from the Python model of
 the loop (``odedrive/model/``), fitted at each corner from block runs made
@@ -240,8 +217,11 @@ The curves below are made by ``make curves`` (``odedrive/curves.py``) and
    The model's load spectrum for a 1 kHz tone at 10 mW, from the block runs
    of the model bench at tt (``make curves``).
 
-The duty-code error at the four corners (``make curves``, from a sign-off
-run's values) is not drawn: the last CI run gave no duty-code value.
+.. figure:: duty_codes.png
+
+   Duty-code error of each half at the four corners and both inputs, from
+   the values of the clean-clone CI run of commit 8834d2e (``make curves``
+   draws it from a sign-off run's values).
 
 7. Self-test
 ------------
