@@ -391,7 +391,11 @@ Duty-code cases past a 60-minute time-out in CI
    Fix: both decks use KLU, which took 25% off a 20-period settle run and
    21% off a 4-period counting run, and the bench's time-out is 75 minutes,
    doubled. The counting run is a third longer since its window moved to
-   48 periods in.
+   48 periods in. In the following clean-clone CI run every case met, the
+   longest (ss_cold, 0.1 V) in 61 minutes, and the whole CI run took 83
+   minutes. That misses the 30-minute aim, which stays open in
+   signoff/pending. A counting run alone took 20 to 36 minutes in that
+   run, so the 5 minutes once aimed at for a case is not met either.
 
 OTA layout
 ----------
