@@ -106,9 +106,11 @@ The findings of the first review are listed below.
      - medium
      - DC runs of 36 periods, TCLK only around the window, run time printed
        by every bench.
-     - Each bench's ``rusage`` line; CI time in the README (30 minutes, set
-       by the duty-code runs of 12 to 21 minutes).
-     - yes
+     - Each bench's ``rusage`` line; CI time in the README. It was 30
+       minutes with duty-code runs of 12 to 21 minutes, and is 83 minutes
+       in the last clean-clone run, whose duty-code cases took up to 61
+       minutes on that machine. The aim stays open in signoff/pending.
+     - no
    * - DR12
      - The loss table left out body-diode conduction in the dead time.
      - low
