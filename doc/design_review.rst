@@ -107,8 +107,8 @@ The findings of the first review are listed below.
      - DC runs of 36 periods, TCLK only around the window, run time printed
        by every bench.
      - Each bench's ``rusage`` line; CI time in the README. It was 30
-       minutes with duty-code runs of 12 to 21 minutes, and is 83 minutes
-       in the last clean-clone run, whose duty-code cases took up to 61
+       minutes with duty-code runs of 12 to 21 minutes, and was 83 and 86 minutes
+       in the last two clean-clone runs, whose duty-code cases took up to 61
        minutes on that machine. The aim stays open in signoff/pending.
      - no
    * - DR12

@@ -166,11 +166,12 @@ corners, and reruns its planted layout fault. Every whole-loop bench of
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
 every configuration in `signoff/`. The last clean-clone CI run, with an empty
-HOME, took 5002 s (83 minutes) on 8 cores and ended SIGNOFF PASS for both
-the driver and the OTA. Its spec check took 4627 s and the three planted
-faults 309 s. The duty-code cases set that time: with all eight at once a
-settle run took 1044 to 1499 s and a counting run 1222 to 2163 s, so a case
-took up to 61 minutes. The driver's configuration gives that bench 75
+HOME (commit 68f5b83), took 5142 s (86 minutes) on 8 cores and ended
+SIGNOFF PASS for both the driver and the OTA, with the same figures as the
+run of 8834d2e (5002 s). Its spec check took 4746 s and the three planted
+faults 318 s. The duty-code cases set that time: with all eight at once a
+settle run took 1055 to 1456 s and a counting run 1114 to 2116 s, so a case
+took 38 to 60 minutes. The driver's configuration gives that bench 75
 minutes and doubles every time-out (doc/failures.rst, bench time).
 
 `benches/crossings.toml` adds the four corner crossings to the driver's
