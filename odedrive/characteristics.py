@@ -21,6 +21,8 @@ from pathlib import Path
 
 from odedrive.waveform import WaveformError
 
+HEADER = ["row", "limit", "tt", "worst corner", "netlist", "unit"]
+
 
 def read_values(path):
     """Values of each row, as (where, value, netlist) in file order."""
@@ -98,17 +100,16 @@ def table(specs, rows, run):
         "   :widths: 22 16 18 22 12 10",
         "",
     ]
-    header = ["row", "limit", "tt", "worst corner", "netlist", "unit"]
-    for cells in [header] + [row_cells(spec, rows.get(spec["name"], [])) for spec in specs]:
+    for cells in [HEADER] + [row_cells(spec, rows.get(spec["name"], [])) for spec in specs]:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines) + "\n"
 
 
 def markdown(specs, rows):
-    lines = ["| row | limit | tt | worst corner | netlist | unit |", "|---|---|---|---|---|---|"]
-    for spec in specs:
-        lines.append("| " + " | ".join(row_cells(spec, rows.get(spec["name"], []))) + " |")
+    table_rows = [HEADER] + [row_cells(spec, rows.get(spec["name"], [])) for spec in specs]
+    lines = ["| " + " | ".join(cells) + " |" for cells in table_rows]
+    lines.insert(1, "|" + "---|" * len(HEADER))
     return "\n".join(lines) + "\n"
 
 
