@@ -113,7 +113,7 @@ python3 -m pip install -r requirements.txt && make test
 their errors when all three end. It took 9 minutes 17 s at tt on the machine
 of earlier runs, before the counting window moved to 48 periods in, and it
 has not been timed since; in the last CI run the two tt duty-code cases took
-45 and 55 minutes, with all eight cases running at once. Each duty-code run
+43 and 54 minutes, with all eight cases running at once. Each duty-code run
 settles the loop for 400 periods without the co-simulated counter and only
 then counts with it.
 
