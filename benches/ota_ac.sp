@@ -1,7 +1,7 @@
 ota_ac: open-loop differential gain of the OTA, loaded, in its integrator network
 * ----------------------------------------------------------------------------
 * A(f) = (VOP - VON) / (VGP - VGN) is taken at the OTA's own pins while it sits
-* in its network, so its loads are the real ones: the comparator gate, Cint in
+* in its network, so its loads are the real ones: the comparator input, Cint in
 * series with the other side's input, the network resistors and its own CMFB
 * sense. The DC operating point closes through the linearized modulator
 * (VDD/Vpp = 6 behind a 1 Hz pole, as in ota_loop); the AC drive is a

@@ -1,13 +1,12 @@
 * ----------------------------------------------------------------------------
-* ota_network.spice   the OTA in its integrator network, shared by the ota_* benches
+* ota_network.spice   the OTA in its integrator network, with its neighbours
 * ----------------------------------------------------------------------------
 * The deck gives the supply source (node vdd) and drives the bridge nodes outp
 * and outn with its own linearized modulator. Per side, as in the architecture:
 * Rin 200 kohm from the input and Rf 600 kohm from the opposite bridge node into
 * VGP (INP, OUTN) and VGN (INN, OUTP), Cint 20 pF from VGP to VON and from VGN
-* to VOP, and a comparator gate on each output, estimated as a 0.3 pF kit
-* capacitor until the comparator lands. Rin and Rf are res_high_po 1 um wide
-* (325 ohm/sq), Cint and the gate estimate cap_mim_m3_1 (2 fF/um2).
+* to VOP. The bias cell gives IBIAS and VCM, and each output drives the INP of
+* one comparator, whose INN sits on a TRI node held at VDD/2.
 *
 * vgp, vgn   the network's summing nodes; vgpo, vgno the OTA's inputs. They are
 *            equal unless a deck sets the gain of ehp and ehn to -1, which holds
@@ -18,17 +17,38 @@
 *            iin between them. All are zero unless a deck turns them on.
 * ics, icd   AC current injectors into the OTA's CMFB sense node (vcms) and
 *            mirror node (cmd), zero unless a deck turns them on.
+* vmdut      ammeter of the OTA's supply; vmib of its IBIAS, into the bias cell.
 
 .param vicm=0.6 vid=0
 
 vss vss 0 0
-* VCM: VDD/2 as the bias cell's divider gives it, following the supply
-ecm vcmr 0 vdd 0 0.5
-* IBIAS: a 2 uA sink until the bias cell lands; tanh lets it collapse near 0 V
-* like a transistor sink, so a supply ramp from 0 V starts cleanly
-bib ibias vss i='2u*tanh(v(ibias)/0.05)'
 
-xdut vdd vss vgpo vgno vop von vcmr ibias ota
+* OTA
+vmdut vdd   vdut 0
+vmib  ibias iota 0
+xdut  vdut  vss  vgpo vgno vop von vcmr ibias ota
+
+* bias cell
+xbias vdd vss vcmr iota icmp icar isrv bias
+
+* carrier and servo bias, a diode-connected pfet each
+xlcar icar icar vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsrv isrv isrv vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparators on ICMP
+xcmpa vdd vss lp tri pwma icmp comparator
+xcmpb vdd vss ln tri pwmb icmp comparator
+
+* The carrier is not run, so TRI holds still at VDD/2 through the centring
+* resistor. Ccar and Rcen are the carrier's own sizes, which keeps TRI an AC
+* ground for the comparators' inputs as the running carrier is. TRI is
+* centred on a divider of its own. Centred on VCM, it let VCM follow the
+* output common mode through the comparators' inputs, and the CMFB loop's
+* gain in ota_loop read negative at 1 kHz.
+xccar tri vss     sky130_fd_pr__cap_mim_m3_1 W=47   L=47 MF=1
+xrcen tri ctr vss sky130_fd_pr__res_high_po  W=0.35 L=2052
+xrct  vdd ctr vss sky130_fd_pr__res_high_po  W=0.35 L=342
+xrcb  ctr vss vss sky130_fd_pr__res_high_po  W=0.35 L=342
 
 * input CM hold, off (gain 0) unless a deck turns it on
 ecm1 gcm1 0 vgp 0 0.5
@@ -48,9 +68,7 @@ vmn lni ln 0
 ics 0 xdut.vcms dc 0 ac 0
 icd 0 xdut.cmd dc 0 ac 0
 
-* loads: comparator gate and Cint
-xccp lp vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
-xccn ln vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+* load: Cint
 xcip vgp ln sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 xcin vgn lp sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 

@@ -6,7 +6,7 @@ ota_offset: input-referred offset of the OTA with mismatch, in its integrator ne
 * millivolts; the difference at its inputs is then its offset plus that over
 * A0, which is its input-referred offset to well under a microvolt.
 * offset_mv is signed: VGP - VGN at balance. vocm_mv is the output common mode
-* less VCM.
+* less VCM, and idd_ua the OTA's own supply current.
 * ----------------------------------------------------------------------------
 .include ota_network.spice
 
@@ -22,7 +22,7 @@ ebn outn hb dl 0 -3
 op
 let offset_mv = 1000*(v(vgpo)-v(vgno))
 let vocm_mv = 1000*((v(vop)+v(von))/2-v(vcmr))
-let idd_ua = -1e6*i(vsup)
+let idd_ua = 1e6*i(vmdut)
 print offset_mv vocm_mv idd_ua
 .endc
 .end
