@@ -28,34 +28,43 @@ vmis  mis xdut.tri 0
 * Written state near the held solution
 * ----------------------------------------------------------------------------
 
-* The deck is meant for ss_cold with the extracted OTA. The values come from
-* one 600 us run of this deck at ss_cold, read at the carrier peaks of its
-* last 270 us (the phase at which this run starts). CTR carries the triangle
-* current of Rcen, so at the peak it sits above its mean. AVG, the average
-* of the OTA outputs on which the servo's integrator rides, runs 27 mV above
-* VCM there.
-.param avg_start = 27.3m
-.param int_start = -11.5m
-.param ctr_start = -3.8m
-.param sense_start = -1.6m
-.param tri_start = 144m
-.ic v(xdut.xsrv.avg)={vcm_start + avg_start}
-.ic v(xdut.xsrv.int)={vcm_start + int_start}  v(xdut.ctr)={vcm_start + ctr_start}
-.ic v(xdut.xsrv.sense)={vcm_start + sense_start}  v(xdut.tri)={vcm_start + tri_start}
+* With held = 1 the run starts near the held solution, so the windows show
+* the hold and not the approach to it. The values come from one 500 us run
+* of the driver at ss_cold with this deck's mismatch from the written state,
+* read at the carrier peaks of its last 270 us (the phase at which this run
+* starts); S1 and SENSE carry the
+* sense ripple's value at that phase. AVG, the average of the OTA outputs on
+* which the servo's integrator rides, runs 27 mV above VCM there. With
+* held = 0 the run starts from the written state alone, whose integrator
+* carries no charge.
+.param held=1
+.param hold={held}
+.param avg_start   = 26.9m
+.param int_start   = -12.7m
+.param iz_start    = -12.0m
+.param ctr_start   = -7.2m
+.param s1_start    = -37.8m
+.param sense_start = 36.0m
+.param tri_start   = 144.2m
+.ic v(xdut.xsrv.avg)={vcm_start + hold * avg_start}  v(xdut.xsrv.int)={vcm_start + hold * int_start}
+.ic v(xdut.xsrv.iz)={vcm_start + hold * iz_start}  v(xdut.ctr)={vcm_start + hold * ctr_start}
+.ic v(xdut.xsrv.s1)={vcm_start + hold * s1_start}  v(xdut.xsrv.sense)={vcm_start + hold * sense_start}
+.ic v(xdut.tri)={vcm_start + hold * tri_start + (1 - hold) * vsupply / 12}
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-* 16 periods of 2.2222 us, one ring of the filter's common mode, for SENSE
-* to settle, then two windows of 48 periods. At the default reltol the
-* comparator edges jitter by a few ns (1 mV of TRI at 0.19 mV/ns), which puts
-* about 0.08% of VDD of noise on the common mode of four periods, so the
-* windows are long. INT integrates the error and shows the drift more finely.
+* 16 periods of 2.2222 us, one ring of the filter's common mode, then two
+* windows of 48 periods. With held = 0 the second window gives the final
+* value against which each period's bridge common mode is counted as
+* settled. The 2 ns largest step keeps the
+* simulator's own edge jitter near 0.05% of a period (full_scale); at 10 ns
+* it put about 0.3% of VDD on single periods.
 .control
 save v(outp) v(outn) v(vdd) v(vss) v(xdut.ctr) v(xdut.vcm) v(xdut.xsrv.int) i(vmis)
 save @m.xdut.xcar.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 10n 248.8889u
+tran 2n 248.8889u
 
 * bridge common mode, second window
 meas tran outp2  avg v(outp)           from=142.2222u to=248.8889u
@@ -91,6 +100,15 @@ let added_mismatch_pct = 100*iadded/abs(isource)
 let added_mismatch_na = 1e9*iadded
 echo "added_mismatch_pct = $&added_mismatch_pct"
 echo "added_mismatch_na = $&added_mismatch_na"
+
+* bridge nodes for the settling count
+let v_outp = v(outp)
+let v_outn = v(outn)
+let v_vdd = v(vdd)
+let v_vss = v(vss)
+set wr_singlescale
+set wr_vecnames
+wrdata bridge_cm.txt v_outp v_outn v_vdd v_vss
 rusage time
 .endc
 .end

@@ -33,11 +33,19 @@ alterparam state=0
 alterparam vstart=0
 reset
 save v(vsrc) v(loadp) v(loadn) @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn) v(vdd) v(vss)
 tran 10n 150u
 let v_source = v(vsrc)
 let i_bias = @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8[id]
 let v_load = v(loadp) - v(loadn)
 wrdata ramp.txt v_source i_bias v_load
+
+* bridge nodes, for their common mode after the ramp
+let v_outp = v(outp)
+let v_outn = v(outn)
+let v_vdd = v(vdd)
+let v_vss = v(vss)
+wrdata ramp_cm.txt v_outp v_outn v_vdd v_vss
 rusage time
 .endc
 .end

@@ -466,3 +466,147 @@ in the table.
        not; ``model_match`` then reads 7.9% at tt.
      - ``[[fault]]`` bias_vcm_decimal against ``model_match``.
      - yes
+
+7. Review of the signed-off driver
+----------------------------------
+
+The signed-off driver was read netlist by netlist and run outside the
+project's benches. The findings that concern the servo, the duty-code
+bench's cost and the OTA's and bias cell's benches are listed below with
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - RV1
+     - The bridge common mode settles with the servo's 80 us time
+       constant. With the carrier's source 3% above its sink it reaches
+       -15% of VDD from the written state and is still -1% after 100
+       periods (ss_cold).
+     - high
+     - The servo became a PI loop near 15 to 18 kHz (section 8). From the
+       written state the error is taken up in 6 to 8 periods. With the
+       mismatch it peaks at -7.6% and reaches 0.1% of its final value
+       after 111 periods, against 20. After the supply ramp the bridge
+       common mode follows the filter's common-mode ring (-3.6 to -4.9%
+       of VDD from 100 to 150 us), which no servo in the band can remove.
+     - ``servo_settle`` and ``ramp_cm`` rows, both in signoff/pending;
+       ``carrier_servo_stability``; doc/failures.rst.
+     - part
+   * - RV2
+     - A counting-window period of ``duty_code`` costs 8 times a plain
+       one, and a case takes 15 to 24 minutes.
+     - medium
+     - The settle run is cut from 400 to 250 periods and the window
+       starts 40 periods into the counting run instead of 48. An
+       event-domain test clock was measured (doc/failures.rst, bench
+       time).
+     - ``duty_code`` rows; the README's run times.
+     - part
+   * - RV3
+     - The OTA benches sink an ideal 2 uA and load each output with
+       0.3 pF. The real bias gives 1.47 uA at ss_cold and 2.83 uA at
+       ff_hot.
+     - high
+     - The network of the OTA benches takes IBIAS and VCM from the bias
+       cell and loads each output with a comparator's input. The loop's
+       unity gain now runs 8.7 MHz (ss_cold) to 16.2 MHz (ff_hot), with
+       90.1 and 79.4 deg; the CMFB keeps 65.4 deg or more.
+     - ``ota_stability`` and ``cmfb_stability`` in the driver's
+       configuration; ``ota_ac`` for the model.
+     - yes
+   * - RV4
+     - ``bias_startup`` reads 0 us at every corner on a 10 us ramp and
+       cannot show the core stuck at zero current.
+     - medium
+     - ``bias_ramp`` ramps the bias cell alone in 10 us and in 1 ms. A
+       working core reaches 5% of its current while the supply is still
+       ramping (0.90 to 1.23 V) and reads 0 us at every corner. A copy
+       without the start-up device stays at 14 to 50 fA at tt and ss_cold
+       and reads 1e6 us.
+     - ``bias_ramp_fast`` and ``bias_ramp_slow`` rows, every corner.
+     - yes
+
+8. Review of the PI servo
+-------------------------
+
+The PI servo changes the plan, so the change was reviewed on its own
+against the specification, from a written description of the old and new
+servo. The reviewer worked the cases with averaged models of its own and ran
+none of the project's benches. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - now
+   * - SV1
+     - With the integrator uncharged and the carrier's source 3% above its
+       sink, the triangle's centre moves by about 13% of the period. The
+       slow closed-loop pole near 4.5 kHz holds about a quarter of that,
+       so at 44 us the error is still about 1%, and 0.1% is reached after
+       40 to 57 periods by estimate.
+     - high
+     - None yet. The run reads 111 periods at ss_cold. The reviewer's
+       option, Rcen of 1 Mohm with a smaller Rz and a 14 pF CINT, halves
+       the error but doubles the triangle's droop to about 11%, above the
+       plan's 10%, and was not tried.
+     - ``servo_settle`` (pending).
+     - no
+   * - SV2
+     - The 10 us supply ramp rings the filter's common mode, whose 28.4 kHz
+       resonance lies above the servo's band, and the ring reaches the
+       duty through the switch drop and the dead time. The error stays
+       above 0.1% for 0.7 to 0.9 ms by estimate.
+     - high
+     - None in the servo. A common-mode soft start at power-up (300 us or
+       more) is needed, and belongs with the enable sequence.
+     - ``ramp_cm`` (pending).
+     - no
+   * - SV3
+     - With 200 settle periods and 16 before the window, the hand-over
+       step has 1 to 1.5 slow time constants to decay.
+     - medium
+     - The window starts 40 periods in. The filter's ring is taken out at
+       the hand-over as before (doc/failures.rst, filter common mode
+       ringing through the counting window), which the reviewer objects
+       to because the circuit does not reach that state by itself in
+       250 periods.
+     - ``duty_code`` rows at every corner.
+     - yes
+   * - SV4
+     - A level-shifting source follower between INT and CTR would put CTR
+       0.2 to 0.45 V from AVG with an uncharged integrator.
+     - medium
+     - None needed: the buffer is an LVT pair in unity-gain feedback, whose
+       offset is +0.2 mV (ss_cold) to -1.2 mV (ss_hot).
+     - ``servo_hold``; ``full_scale`` at every corner.
+     - yes
+   * - SV5
+     - The new copies' areas give about 3.3 mV of servo offset sigma by
+       estimate, 0.6% of the period at 3 sigma, a third of the 2%
+       full-scale headroom.
+     - medium
+     - None unless the mismatch run shows a half held off. Four times the
+       nfet mirror's area would halve its part.
+     - ``signoff sim benches/mismatch.toml full_scale`` (section 5).
+     - yes
+   * - SV6
+     - The sense poles are near 54 and 209 kHz, not 100 and 110 kHz,
+       because the second stage loads the first.
+     - low
+     - Cell notes corrected; the simulated margins already held it.
+     - ``carrier_loop``.
+     - yes

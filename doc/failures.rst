@@ -361,6 +361,67 @@ Drift after the change of tolerance
    the window. With the schematic OTA ss_cold at 0 V still spread by
    1.24 ns; with the extracted OTA every case is steady in CI.
 
+Servo time constant of 80 us
+   From the written state the bridge common mode started 3% (ss_cold) to 12%
+   (ff_hot) of VDD off and was still 0.2 to 2% off after 60 periods. With
+   the carrier's source 3% above its sink it fell to -15% and was still -1%
+   after 100 periods (plain runs, 10 ns largest step). Cause: a 2 kHz
+   integrator loop. Fix: a PI servo near 15 to 18 kHz with 72 deg or more.
+   The sense network has two poles (1 Mohm onto 3.2 pF, then 1 Mohm onto
+   1 pF), the pair runs at 300 nA a leg with one Rc unit of degeneration and
+   96 um2 mirror fingers, and 1 Mohm in series with CINT adds the
+   proportional path. From the written state the error is taken up in 6 to
+   8 periods (plain runs at ss_cold, tt and ff_hot). With the mismatch the
+   excursion peaks at -7.6% and then decays with the PI loop's slow pole of
+   about 50 us, so the common mode lies within 0.1% of its final value only
+   after 111 periods (``servo_settle``, pending).
+
+   Attempt 1: one sense pole near 155 kHz and a 20 to 25 kHz crossing.
+   SENSE carried 0.54 Vpp of the 450 kHz ripple against about 0.2 V of the
+   pair's range, and the loop ran far slower than its small-signal gain.
+   Not kept.
+
+   Attempt 2: two sense poles, Rz of 1.33 Mohm and CINT of 13 to 20 pF
+   (crossing 19 to 27 kHz, 59 to 86 deg in ``carrier_loop``). In 2 ns runs
+   the common mode swung by 0.6% of VDD at about 26 kHz without decaying.
+   Cause: the filter's common mode, rung by the servo's own correction, moves
+   the bridge common mode through the dead time. With the mismatch the load
+   common mode rang by 170 mV. Not kept.
+
+   Attempt 3: a larger integrator gain for a faster slow pole (CINT 6.7 to
+   8 pF with Rz 0.67 to 1 Mohm). The margin fell to 36 to 58 deg at ss.
+   Not kept. The kept design (Rz 1 Mohm, CINT 20 pF) is the fastest found
+   with 70 deg or more at every corner.
+
+Bridge common mode after the supply ramp
+   From 100 to 150 us after a 10 us supply ramp the bridge common mode
+   still reaches -3.6% (tt) to -4.9% (ss_hot) of VDD from VDD/2, with the
+   old servo as with the new. Cause: the ramp drives both halves low
+   for three periods and then high for six, a step of the bridge common
+   mode into the filter's undamped common mode. The load common mode then
+   rings by 2.2 V at 28 kHz (plain runs at ss_cold) and decays with its Q
+   near 35 over about 0.4 ms, and its 70 mA moves the edges through the dead
+   time. With the filter's common mode damped (a scratch deck only, 32 ohm
+   from each load node to VDD/2) the swing is gone and the common mode stays
+   within 2% from 80 us. Not fixed: the bridge needs a start-up that brings its common mode
+   up gently (``ramp_cm``, pending).
+
+Duty-code window unsteady with 16 periods before it
+   With the new servo, 200 settle periods and the window 16 periods into
+   the counting run, tt at 0.1 V met (spread 0.67 ns, error 0.013%), but
+   ss_cold at 0.1 V spread by 1.61 ns, both halves drifting by 0.74 ns
+   through the window. Cause: the hand-over step (0.57 ns on half A) decays
+   with the servo's slow pole of about 50 us, longer than the 16 periods
+   before the window. Fix: the window starts 40 periods in.
+
+OTA configuration with the OTA's real neighbours
+   With the bias cell and the comparators in the OTA's loop bench,
+   ``signoff run signoff/ota.toml`` judges ``ota_stability`` "met on the
+   schematic" and fails it, because a configuration of kind analog takes a
+   figure only from drawn cells. The same row is met in the driver's
+   configuration (extracted OTA, 79.4 deg or more). It stays in
+   signoff/pending until the bias cell and the comparator are drawn.
+
 Model
 -----
 
