@@ -66,8 +66,8 @@ selftest-bench:
 sim: all
 	@echo "sim: corner $(SIM_CORNER), $(TEMP) C, $(VDD) V, three runs side by side, figures when all end"
 	@echo "sim: transfer, the gain from -0.25 V and +0.25 V in"
-	@echo "sim: duty_code at 0 V in, 400-period settle run, then counting run"
-	@echo "sim: duty_code at 0.1 V in, 400-period settle run, then counting run"
+	@echo "sim: duty_code at 0 V in, 250-period settle run, then counting run"
+	@echo "sim: duty_code at 0.1 V in, 250-period settle run, then counting run"
 	signoff sim $(CONFIG) transfer duty_code --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
 	  -j 3 --out $(BUILD)/sim
 

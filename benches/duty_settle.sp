@@ -10,10 +10,10 @@ duty_code settle: whole driver with loaded samplers, no XSPICE device
 * a carrier peak and the start of a clock edge, which is where the counting
 * run's clock begins, and wrnodev then writes every node voltage for it.
 *
-* The servo's integrator is within 0.1 mV of its final value after about
-* 200 periods at ss_hot, but the counting window still spread by 0.84 ns (tt)
-* and 1.03 ns (ss_hot) at 0.1 V in after a 200-period settle, and by 0.74 ns
-* and 0.93 ns after 400, so 400 periods are run.
+* The servo takes up the written state's error within about 10 periods and
+* its slow pole (about 50 us) has decayed some ten times over by 250
+* periods, after which the counting window at ss_cold and ss_hot with 0.1 V
+* in spread by 0.90 and 0.75 ns; 250 periods are run.
 *
 * KLU solves the matrix about 25% faster than Sparse 1.3 here (20 periods at
 * tt: 40.6 s against 54.2 s), and both decks use it so the hand-over meets
@@ -21,7 +21,7 @@ duty_code settle: whole driver with loaded samplers, no XSPICE device
 .options klu
 .param vsupply={vdd}
 .param tsw={1 / 450k}
-.param periods=400
+.param periods=250
 .include $ROOT/spice/odedrive.spice
 .include $ROOT/spice/bench_models.spice
 .include $ROOT/spice/whole_driver.spice
