@@ -18,9 +18,10 @@ the gain is 3.0 V/V. Two comparators slice the integrator outputs against one
 triangle carrier, reversed by the 450 kHz clock. Break-before-make drivers
 switch the H-bridge. The carrier's amplitude tracks the supply (Vpp = VDD/6),
 which holds the loop's unity-gain frequency at 6/(2 pi Rf Cint) over supply
-and process. A slow servo centres the carrier so that the bridge common mode
-sits at VDD/2. Its integrating capacitor returns to the OTA outputs' average,
-so the carrier's centre starts at the OTA's output common mode.
+and process. A PI servo near 17 kHz centres the carrier so that the bridge
+common mode sits at VDD/2. Its integrating capacitor returns to the OTA
+outputs' average, so the carrier's centre starts at the OTA's output common
+mode.
 
 The self-test samples each bridge node through a threshold inverter and
 counts, over a window of exactly 16 switching periods, the counter clocks on
@@ -306,9 +307,14 @@ where its codes are compared with the bridge nodes' duty at VDD/2 crossings.
 
 The filter is one 180 uH inductor and one 175 nF capacitor to ground on each
 side. Its differential corner is near 40 kHz. Its common mode has no load
-and rings at 28 kHz with a Q near 35, which the loop does not see, because
-BD modulation leaves the common-mode duty outside it and the servo holds its
-average.
+and rings at 28 kHz with a Q near 35, which the differential loop does not
+see, because BD modulation leaves the common-mode duty outside it. The ring
+does reach the bridge common mode through the dead time. After a 10 us
+supply ramp the load common mode rings by about 2.2 V, and from 100 to
+150 us after the ramp the bridge common mode still lies 3.2% (tt) to 4.8%
+(ss_hot) of VDD from VDD/2 (``startup``, schematic blocks with the extracted
+OTA). A common-mode
+soft start at power-up is not built.
 
 The macro carries 200 pF from PVDD to PVSS with a damped branch, and 50 pF
 from VDD to VSS. The benches model the package as 1 nH and 50 mohm in each

@@ -495,7 +495,7 @@ what was done.
        written state the error is taken up in 6 to 8 periods. With the
        mismatch it peaks at -7.6% and reaches 0.1% of its final value
        after 111 periods, against 20. After the supply ramp the bridge
-       common mode follows the filter's common-mode ring (-3.6 to -4.9%
+       common mode follows the filter's common-mode ring (-3.2 to -4.8%
        of VDD from 100 to 150 us), which no servo in the band can remove.
      - ``servo_settle`` and ``ramp_cm`` rows, both in signoff/pending;
        ``carrier_servo_stability``; doc/failures.rst.
@@ -504,10 +504,10 @@ what was done.
      - A counting-window period of ``duty_code`` costs 8 times a plain
        one, and a case takes 15 to 24 minutes.
      - medium
-     - The settle run is cut from 400 to 250 periods and the window
-       starts 40 periods into the counting run instead of 48. An
-       event-domain test clock was measured (doc/failures.rst, bench
-       time).
+     - The settle run is cut from 400 to 250 periods, and the test clock
+       is a digital source on the counter's clock pin, whose edges cost no
+       analog time points (doc/failures.rst, bench time). The window
+       still starts 48 periods into the counting run.
      - ``duty_code`` rows; the README's run times.
      - part
    * - RV3
@@ -579,7 +579,7 @@ none of the project's benches. The findings are listed below.
      - With 200 settle periods and 16 before the window, the hand-over
        step has 1 to 1.5 slow time constants to decay.
      - medium
-     - The window starts 40 periods in. The filter's ring is taken out at
+     - The window stays 48 periods in. The filter's ring is taken out at
        the hand-over as before (doc/failures.rst, filter common mode
        ringing through the counting window), which the reviewer objects
        to because the circuit does not reach that state by itself in

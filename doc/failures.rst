@@ -395,8 +395,8 @@ Servo time constant of 80 us
 
 Bridge common mode after the supply ramp
    From 100 to 150 us after a 10 us supply ramp the bridge common mode
-   still reaches -3.6% (tt) to -4.9% (ss_hot) of VDD from VDD/2, with the
-   old servo as with the new. Cause: the ramp drives both halves low
+   still reaches -3.2% (tt) to -4.8% (ss_hot) of VDD from VDD/2 (``signoff
+   sim signoff/odedrive.toml startup``), with the old servo as with the new. Cause: the ramp drives both halves low
    for three periods and then high for six, a step of the bridge common
    mode into the filter's undamped common mode. The load common mode then
    rings by 2.2 V at 28 kHz (plain runs at ss_cold) and decays with its Q
@@ -412,7 +412,22 @@ Duty-code window unsteady with 16 periods before it
    ss_cold at 0.1 V spread by 1.61 ns, both halves drifting by 0.74 ns
    through the window. Cause: the hand-over step (0.57 ns on half A) decays
    with the servo's slow pole of about 50 us, longer than the 16 periods
-   before the window. Fix: the window starts 40 periods in.
+   before the window. With the window 40 periods in, ss_cold and ss_hot at
+   0.1 V met with spreads of 0.90 and 0.75 ns (servo before the copy fix
+   below). Fix: the window stays 48 periods in, where the slow pole has
+   decayed a further third.
+
+Servo offset from copies in triode
+   The PI servo held the bridge common mode at -0.107% of VDD in
+   ``servo_hold`` (ss_cold), against 0.1%. A DC run of the cell put its
+   offset at 1.76 mV (0.53 mV for the old servo). Cause: the 4/8 cascodes
+   at the copies' new 50 nA left the pfet copies with 49 mV across them,
+   at the edge of triode, and the B side's 2 to 1 nfet mirror of nf 2
+   against nf 1 read 1.2% apart. Fix: 8/2 cascodes and copies of one shape
+   on both sides (1 to 1 nfet mirror). The offset is now 0.06 mV (ss_cold)
+   and 0.1 mV (ff_hot), and the loop, whose copies now give their full
+   gain, was brought back to 17 to 19 kHz with Rz of 667 kohm and CINT of
+   29 pF (72.5 deg or more).
 
 OTA configuration with the OTA's real neighbours
    With the bias cell and the comparators in the OTA's loop bench,
@@ -457,6 +472,23 @@ Duty-code cases past a 60-minute time-out in CI
    minutes. That misses the 30-minute aim, which stays open in
    signoff/pending. A counting run alone took 20 to 36 minutes in that
    run, so the 5 minutes once aimed at for a case is not met either.
+
+Test clock edges as analog time points
+   Eight counting-run periods at tt and 0.1 V took 70,202 time points
+   (127 to 130 s) with TCLK as a PULSE through 50 ohm into the input
+   bridge, and 35,920 points (80 s) with the clock idle. Cause: every
+   analog clock edge forces time points, 1.8 times the wall time here
+   (2.9 times in the earlier runs of the tool notes). Fix: a digital
+   d_pwm source drives the counter's clock pin and costs no analog time
+   points (35,920 points, 71.5 s, 0.55 of the PULSE deck's time in the same
+   side-by-side pair). A whole counting run at tt took 674 s against 816 s
+   and read the same codes (1201 and 848) with spreads of 0.21 and 0.19 ns
+   against 0.28 and 0.30 ns. The first digital source, d_osc, and a d_pwm
+   at a fixed duty of 0.5, started high, and their first edge upset the
+   start from start.ic (OUTP began at 0.88 V instead of 6 mV). The duty of
+   the d_pwm source now follows a control node that starts the clock low.
+   Its period was read from the counter's clock node: 2090 rising edges
+   17.352638 ns apart, within 1 ps of tsw x 16/2049.
 
 OTA layout
 ----------
