@@ -490,6 +490,16 @@ Test clock edges as analog time points
    Its period was read from the counter's clock node: 2090 rising edges
    17.352638 ns apart, within 1 ps of tsw x 16/2049.
 
+Duty-code case at 0.78 of its earlier time
+   One case at tt and 0.1 V took 947 s against 1210 s for the bench as it
+   was before the PI servo and the digital test clock, run side by side on
+   one machine (``signoff sim signoff/odedrive.toml duty_code --corner tt
+   --at vin=0.1`` in two clones). The aim was a third. Cause: the counting
+   run's 64 periods at trtol 1 now take 70% of the case (657 s), and the 48
+   periods before the window cannot be cut while the hand-over step decays
+   with the servo's slow pole of about 50 us (16 and 40 periods in, the
+   window at ss_cold and 0.1 V spread by 1.61 and 0.90 ns). Not fixed.
+
 OTA layout
 ----------
 

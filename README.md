@@ -110,12 +110,15 @@ python3 -m pip install -r requirements.txt && make test
 
 `make sim` names its three runs as they start (the gain from `transfer`, and
 `duty_code` at 0 V and 0.1 V in) and prints the gain and both duty codes with
-their errors when all three end. It took 9 minutes 17 s at tt on the machine
-of earlier runs, before the counting window moved to 48 periods in, and it
-has not been timed since; in the last CI run the two tt duty-code cases took
-43 and 54 minutes, with all eight cases running at once. Each duty-code run
-settles the loop for 400 periods without the co-simulated counter and only
-then counts with it.
+their errors when all three end. Each duty-code run settles the loop for 250
+periods without the co-simulated counter and then counts with it, 48
+periods after the hand-over, with a digital test clock on the counter's
+clock pin. One case at tt and 0.1 V took 947 s (a 287 s settle run and a
+657 s counting run) on the 8-core machine of these runs, side by side with
+the bench as it was before the PI servo and the digital clock, which took
+1210 s (475 s and 731 s), with other runs on the machine beside both: a
+ratio of 0.78 against the aim of a third.
+`make sim` itself was not timed.
 
 `make ota` runs the OTA's AC, stability, start-up, common-mode and
 offset-mismatch benches (`ota_offset` gives its sigma with `signoff sim
