@@ -461,11 +461,14 @@ in the table.
      - No single slipped size found moves the model's THD+N past 0.5%: ten
        times the dead time gave about 0.15% and ten times Vpp 0.29%.
      - low
-     - The planted model fault is a slipped decimal in the bias cell's VCM
-       divider, which the transistors see and the model's block runs do
-       not; ``model_match`` then reads 7.9% at tt.
-     - ``[[fault]]`` bias_vcm_decimal against ``model_match``.
-     - yes
+     - The planted model fault was a slipped decimal in the bias cell's VCM
+       divider, which the model's block runs did not see; ``model_match``
+       read 7.9% at tt. Since the OTA benches run on the bias cell, the
+       model's OTA block run sees it too and the fit stops on its gain
+       (-68.7 dB), so the slip is caught through ``gain`` (2.69 V/V) and a
+       fault caught through a model figure is open (signoff/pending).
+     - ``[[fault]]`` bias_vcm_decimal against ``gain``.
+     - part
 
 7. Review of the signed-off driver
 ----------------------------------

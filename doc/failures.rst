@@ -437,6 +437,17 @@ OTA configuration with the OTA's real neighbours
    configuration (extracted OTA, 79.4 deg or more). It stays in
    signoff/pending until the bias cell and the comparator are drawn.
 
+Planted VCM fault no longer caught by the model's row
+   In the clean-clone CI run of b989886 the fault bias_vcm_decimal was not
+   caught: the model bench stopped with "a0_db = -68.7412 outside 20 to 200"
+   instead of failing ``model_match``. Cause: the OTA benches now take VCM
+   from the bias cell, so the model's OTA block run sees the slipped
+   divider, and signoff counts a bench that stops as an error, not as a
+   failed row. Fix: the fault is caught through ``gain``, which reads
+   2.69 V/V with it at tt (``signoff sim signoff/odedrive.toml transfer`` on
+   a patched clone). A fault caught through a figure of the model stays
+   open in signoff/pending.
+
 Model
 -----
 
