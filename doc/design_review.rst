@@ -386,9 +386,14 @@ Matching sets three figures beyond the offset row.
        400 us runs of seed 1 at ss_cold and seed 2 at ss_hot settle with both
        halves switching (98.5% and 2.0%, 98.5% and 1.9%) after 230 and
        125 us, once CTR has moved by 20 and 8 mV.
-     - Met in the settled state. A full-scale run with mismatch must start
-       from a settled servo. The servo as built is about half as fast, so it
-       takes longer; not rerun.
+     - Met in the settled state. Rerun with the PI servo: in 6 of the 10
+       36-period runs one half still stays at 0 or 100% through the window.
+       In 90-period runs of the five ss_cold seeds (a copy of ``full_scale``
+       with a 200 us run, ``signoff sim`` of a one-off configuration) both
+       halves switch in every one of the last 20 periods (98.1 to 98.6% and
+       1.7 to 2.5%); the stuck half of seed 2 starts to switch after about
+       50 periods, and seed 1 still steps by 0.61% in that window. Not met
+       within the 20 periods asked for, with ``servo_settle``.
 
 6. Self-test logic, flow, behaviour benches and model
 -----------------------------------------------------
