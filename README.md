@@ -90,8 +90,9 @@ SIGNOFF OPEN with two own rows in `signoff/pending`: `servo_settle` (111
 periods against 20 for the bridge common mode to settle with 3% carrier
 mismatch) and `ramp_cm` (the bridge common mode 3.2 to 4.1% of VDD from
 VDD/2 after the supply ramp, against 1%). In that run the planted VCM fault
-was not caught through `model_match`; it is now caught through `gain`
-(doc/failures.rst). The duty-code errors were 0.0078% to 0.037% of the period
+was not caught through `model_match`; it is now caught through `gain`, and
+in the clean-clone CI run of 018bfa6, with the same figures, all three
+planted faults failed as planted (doc/failures.rst). The duty-code errors were 0.0078% to 0.037% of the period
 over the eight cases, with the window's high times steady within 0.84 ns.
 The one-off runs at the corner crossings are in doc/corners.rst, and the
 supply-step, overload and clock-loss runs in section 9 of the datasheet.
@@ -178,18 +179,19 @@ simulates the extracted OTA.
 
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
-every configuration in `signoff/`. The clean-clone CI run of b989886, with
-an empty HOME, took 2296 s (38 minutes) on 8 cores of this machine, with a
-one-off mismatch run beside it for most of that time. pytest passed 252
-tests, the driver's spec check took 2187 s and its three planted faults
-59 s, and the OTA's configuration ended SIGNOFF OPEN on its pending row. The
-driver ended SIGNOFF FAIL on the VCM fault, since retargeted. The duty-code
-cases set that time: with all eight at once a settle run took 289 to 398 s
-and a counting run 338 to 710 s, so a case took 11 to 18 minutes, against
-38 to 60 minutes in the run of 68f5b83 (5142 s in all). The 30-minute aim
-is not met and stays in `signoff/pending`. The driver's configuration gives
-the duty-code bench 75 minutes and doubles every time-out (doc/failures.rst,
-bench time).
+every configuration in `signoff/`. The clean-clone CI run of 018bfa6, with
+an empty HOME, took 1864 s (31 minutes) on 8 cores of this machine and
+exited 0. pytest passed 252 tests; the driver's spec check took 1752 s and
+its three planted faults 76 s, and both configurations ended SIGNOFF OPEN,
+with only the rows of `signoff/pending` failing. Its figures equal those of
+the run of b989886 in the table above, which took 2296 s with a one-off
+mismatch run beside it and failed only on the VCM fault, since retargeted to
+`gain`. The duty-code cases set the time: with all eight at once a settle
+run took 214 to 314 s and a counting run 297 to 693 s, so a case took 9 to
+17 minutes, against 38 to 60 minutes in the run of 68f5b83 (5142 s in all).
+The 30-minute aim is missed by a minute and stays in `signoff/pending`. The
+driver's configuration gives the duty-code bench 75 minutes and doubles
+every time-out (doc/failures.rst, bench time).
 
 `benches/crossings.toml` adds the four corner crossings to the driver's
 configuration for one-off runs; `doc/corners.rst` gives their command and
