@@ -16,33 +16,29 @@ rfast sup_fast vdd_fast 0.1
 vslow sup_slow 0 pwl(0 0 1m {vdd})
 rslow sup_slow vdd_slow 0.1
 
-* fast ramp
-xbfast vdd_fast 0 vcm_fast iota_fast icmp_fast icar_fast isrv_fast bias
-vmota_fast vdd_fast sota_fast 0
-xlota_fast  iota_fast iota_fast sota_fast vdd_fast sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcmpa_fast icmp_fast icmp_fast vdd_fast  vdd_fast sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcmpb_fast icmp_fast icmp_fast vdd_fast  vdd_fast sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcar_fast  icar_fast icar_fast vdd_fast  vdd_fast sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsrv_fast  isrv_fast isrv_fast vdd_fast  vdd_fast sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cvcm_fast vcm_fast 0 0.2p
+* bias cell with each block's IBIAS pin as a diode-connected pfet, IOTA's
+* through an ammeter
+.subckt loaded_bias vdd
+xbias vdd 0 vcm iota icmp icar isrv bias
+vmota vdd sota 0
+xlota  iota iota sota vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcmpa icmp icmp vdd  vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcmpb icmp icmp vdd  vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcar  icar icar vdd  vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsrv  isrv isrv vdd  vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvcm vcm 0 0.2p
+.ends
 
-* slow ramp
-xbslow vdd_slow 0 vcm_slow iota_slow icmp_slow icar_slow isrv_slow bias
-vmota_slow vdd_slow sota_slow 0
-xlota_slow  iota_slow iota_slow sota_slow vdd_slow sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcmpa_slow icmp_slow icmp_slow vdd_slow  vdd_slow sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcmpb_slow icmp_slow icmp_slow vdd_slow  vdd_slow sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcar_slow  icar_slow icar_slow vdd_slow  vdd_slow sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsrv_slow  isrv_slow isrv_slow vdd_slow  vdd_slow sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cvcm_slow vcm_slow 0 0.2p
+xfast vdd_fast loaded_bias
+xslow vdd_slow loaded_bias
 
 .control
-save i(vmota_fast) i(vmota_slow) v(vdd_fast) v(vdd_slow)
+save i(v.xfast.vmota) i(v.xslow.vmota) v(vdd_fast) v(vdd_slow)
 tran 20n 1.05m 0 50n
 
 * final core currents
-meas tran fast_end find i(vmota_fast) at=1.049m
-meas tran slow_end find i(vmota_slow) at=1.049m
+meas tran fast_end find i(v.xfast.vmota) at=1.049m
+meas tran slow_end find i(v.xslow.vmota) at=1.049m
 let fast_core_ua = 1e6*fast_end
 let slow_core_ua = 1e6*slow_end
 echo "fast_core_ua = $&fast_core_ua"
@@ -52,8 +48,8 @@ echo "slow_core_ua = $&slow_core_ua"
 * A failed meas keeps the old value, so -1 marks a missed crossing.
 let fast_cross = -1
 let slow_cross = -1
-let fast_ratio = i(vmota_fast)/fast_end
-let slow_ratio = i(vmota_slow)/slow_end
+let fast_ratio = i(v.xfast.vmota)/fast_end
+let slow_ratio = i(v.xslow.vmota)/slow_end
 if fast_end > 0.5e-6
   meas tran fast_cross when fast_ratio=0.05 rise=last
   meas tran fast_vdd find v(vdd_fast) when fast_ratio=0.05 rise=last

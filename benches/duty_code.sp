@@ -16,9 +16,8 @@ duty_code count: whole driver, samplers and counter through d_cosim
 * slow pole of about 50 us. With the window 16 periods in, both halves
 * drifted by 0.74 ns across it at ss_cold and 0.1 V in (spread 1.61 ns), and
 * 40 periods in still by 0.6 ns (spread 0.90 ns), so test_en and the saved
-* window start 48 periods in. TCLK runs at exactly
-* 2049/16 times the switching frequency, so the edges walk across the clock
-* phase.
+* window start 48 periods in. TCLK runs at exactly 2049/16 times the
+* switching frequency, so the edges walk across the clock phase.
 *
 * KLU, as in the settle run: 4 periods at tt took 97.7 s against 123.7 s with
 * Sparse 1.3, and the two high times agreed within 0.05 ns.

@@ -32,11 +32,10 @@ vmis  mis xdut.tri 0
 * the hold and not the approach to it. The values come from one 500 us run
 * of the driver at ss_cold with this deck's mismatch from the written state,
 * read at the carrier peaks of its last 270 us (the phase at which this run
-* starts); S1 and SENSE carry the
-* sense ripple's value at that phase. AVG, the average of the OTA outputs on
-* which the servo's integrator rides, runs 27 mV above VCM there. With
-* held = 0 the run starts from the written state alone, whose integrator
-* carries no charge.
+* starts); S1 and SENSE carry the sense ripple's value at that phase. AVG,
+* the average of the OTA outputs on which the servo's integrator rides, runs
+* 27 mV above VCM there. With held = 0 the run starts from the written state
+* alone, whose integrator carries no charge.
 .param held=1
 .param hold={held}
 .param avg_start   = 26.9m
@@ -58,9 +57,9 @@ vmis  mis xdut.tri 0
 * 16 periods of 2.2222 us, one ring of the filter's common mode, then two
 * windows of 48 periods. With held = 0 the second window gives the final
 * value against which each period's bridge common mode is counted as
-* settled. The 2 ns largest step keeps the
-* simulator's own edge jitter near 0.05% of a period (full_scale); at 10 ns
-* it put about 0.3% of VDD on single periods.
+* settled. The 2 ns largest step keeps the simulator's own edge jitter near
+* 0.05% of a period (full_scale); at 10 ns it put about 0.3% of VDD on
+* single periods.
 .control
 save v(outp) v(outn) v(vdd) v(vss) v(xdut.ctr) v(xdut.vcm) v(xdut.xsrv.int) i(vmis)
 save @m.xdut.xcar.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
