@@ -434,8 +434,12 @@ OTA configuration with the OTA's real neighbours
    ``signoff run signoff/ota.toml`` judges ``ota_stability`` "met on the
    schematic" and fails it, because a configuration of kind analog takes a
    figure only from drawn cells. The same row is met in the driver's
-   configuration (extracted OTA, 79.4 deg or more). It stays in
-   signoff/pending until the bias cell and the comparator are drawn.
+   configuration (extracted OTA, 79.4 deg or more). Fix: signoff/ota.toml
+   lists the OTA as its only cell and gives the bias cell's and the
+   comparator's schematic netlists as spice includes of the bench, so the
+   row is judged on the extracted OTA; ``signoff run signoff/ota.toml``
+   reads 79.4 (ff_hot) to 90.1 deg and notes the neighbours' kit devices
+   as in no layout.
 
 Planted VCM fault no longer caught by the model's row
    In the clean-clone CI run of b989886 the fault bias_vcm_decimal was not

@@ -170,12 +170,11 @@ last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything t
 
 `signoff run signoff/ota.toml` gates the drawn OTA on DRC (KLayout's deck and
 Magic's full rules) and LVS, and reruns its planted layout fault. Its loop
-bench holds the OTA with its real neighbours, the bias cell and the
-comparators, which are not drawn, and a configuration of kind analog takes a
-figure only from drawn cells. Its `ota_stability` row therefore stands in
-`signoff/pending`, and the same row is judged in `signoff/odedrive.toml` with
-the extracted OTA. Every whole-loop bench of `signoff/odedrive.toml`
-simulates the extracted OTA.
+bench holds the extracted OTA with its real neighbours, the bias cell and the
+comparators, whose schematic netlists the configuration gives as spice
+includes since they are not drawn; signoff notes their devices as in no
+layout. Every whole-loop bench of `signoff/odedrive.toml` simulates the
+extracted OTA.
 
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
