@@ -568,9 +568,12 @@ none of the project's benches. The findings are listed below.
        40 to 57 periods by estimate.
      - high
      - None yet. The run reads 111 periods at ss_cold. The reviewer's
-       option, Rcen of 1 Mohm with a smaller Rz and a 14 pF CINT, halves
-       the error but doubles the triangle's droop to about 11%, above the
-       plan's 10%, and was not tried.
+       option, Rcen of 1 Mohm with a smaller Rz and a 14 pF CINT, was
+       tried in its parts in scratch runs (doc/failures.rst, servo time
+       constant, attempt 4): Rcen of 1 Mohm lowers the peak to -5.2% and
+       leaves -1.1% at period 20; CINT of 13.5 pF reaches the final value
+       by period 18 with 54 deg at ss_hot, and leaves a 0.6% ring of the
+       filter's common mode. Both together were not run.
      - ``servo_settle`` (pending).
      - no
    * - SV2

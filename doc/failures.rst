@@ -393,6 +393,25 @@ Servo time constant of 80 us
    Not kept. The kept design (Rz 1 Mohm, CINT 20 pF) is the fastest found
    with 70 deg or more at every corner.
 
+   Attempt 4: the PI zero on the carrier's pole (Rcen onto Ccar, about
+   9 us), so that the mismatch's error decays with that pole and not with
+   the servo's slow one, in scratch copies of the kept servo (Rz 667
+   kohm; plain carrier_loop runs at four corners and plain mismatch runs
+   at ss_cold, 100 periods from the written state at a 4 ns largest step).
+   With CINT at 13.5 pF (zero near 17 kHz) the loop kept only 54.0 to 65.2
+   deg (ss_hot lowest); the common mode reached its final value by period
+   18, and then swung by 0.6% of VDD at 28 kHz for the rest of the run.
+   With CINT at 20 pF (zero near 12 kHz, 64.8 to 79.3 deg) it read -0.9%
+   at period 20 and then swung by 0.5%. Rcen of 4 and 3 Rc units with the
+   kept servo (the reviewer's option of a smaller Rcen, droop 8.3 and 11%)
+   lowered the peak from -7.3% to -5.7 and -5.2%, but left -1.5 and -1.1%
+   at period 20. Cause: whichever loop takes the mismatch's excursion of
+   about 7% of VDD within a ring period of the filter's common mode (35 us)
+   rings that common mode, whose Q near 35 keeps 0.5% on the bridge for
+   hundreds of microseconds. A carrier that keeps its own centre against
+   its mismatch within a period, so that the excursion never reaches the
+   bridge, is what the row needs. Not kept.
+
 Bridge common mode after the supply ramp
    From 100 to 150 us after a 10 us supply ramp the bridge common mode
    still reaches -3.2% (tt) to -4.8% (ss_hot) of VDD from VDD/2 (``signoff
@@ -405,6 +424,45 @@ Bridge common mode after the supply ramp
    from each load node to VDD/2) the swing is gone and the common mode stays
    within 2% from 80 us. Not fixed: the bridge needs a start-up that brings its common mode
    up gently (``ramp_cm``, pending).
+
+   Three soft starts were tried in scratch copies of the servo (plain runs
+   of the ramp at 0.25 V in, tt and ss_cold, 10 ns largest step, extracted
+   OTA; the figure is the worst period from 111 to 150 us, where the
+   unchanged driver reads -3.2% and -4.2%). Each has a node SSB, 2.6 to
+   2.9 pF from VDD, that the supply ramp lifts and a 50 nA sink then takes
+   down at about 18 mV/us (tt) and 11 mV/us (ss_cold).
+
+   Attempt 1: an nfet on SSB with 0.5 Mohm of degeneration feeds a pfet
+   mirror, 1 to 1 into the servo's first sense node (its target moves down
+   by up to 1 V of bridge common mode) and 1 to 24 into TRI (the carrier's
+   centre moves up through Rcen by the same bridge common mode). +3.9% (tt)
+   and +7.9% (ss_cold). Cause: the bridge is still high for 5 periods
+   after the ramp, since TRI follows CTR through Rcen onto Ccar (9 us) and
+   lies 0.8 V under the OTA outputs when the supply is up; and the narrow
+   1 to 24 copy ran 1.4 times its ratio, so the servo slewed against the
+   difference and the common mode then jumped by 20 to 30% of VDD in 4 to
+   5 periods. Not kept.
+
+   Attempt 2: the carrier's offset alone, with the servo frozen (its tail
+   through a switch that a detector on SSB closes below about 0.45 V). INT
+   held the OTA's common mode while frozen, but the detector let the servo
+   go while TRI still sat 0.1 V above CTR, and the servo took the last 25%
+   of VDD in 4 periods. +2.6% (tt) and +6.3% (ss_cold). Not kept.
+
+   Attempt 3: attempt 1 with the TRI copy as four stacked 2/2 fingers of
+   the mirror's own shape and 1.92 uA full scale. The high periods after
+   the ramp stayed; the common mode then sat at -28% of VDD for 12 periods
+   with one half at its shortest pulse while the differential loop at
+   0.25 V wound up, and rose by 25% in 6 periods. +2.9% (tt) and +4.6%
+   (ss_cold). Not kept.
+
+   What the three share: the carrier's centre, the OTA's common mode and
+   the differential loop all start at once with the supply, and a soft
+   start that only moves a target or an offset meets them mid-flight. A
+   start that works needs both halves held low until the carrier's centre
+   has caught up, the differential loop held with them, and the common mode
+   then released on a ramp of about 60 us. That is a sequenced enable,
+   which the driver does not have yet.
 
 Duty-code window unsteady with 16 periods before it
    With the new servo, 200 settle periods and the window 16 periods into
@@ -504,6 +562,23 @@ Test clock edges as analog time points
    the d_pwm source now follows a control node that starts the clock low.
    Its period was read from the counter's clock node: 2090 rising edges
    17.352638 ns apart, within 1 ps of tsw x 16/2049.
+
+Whole-loop benches on the default solver
+   Only the two duty-code decks used KLU, and in the clean-clone CI runs
+   the spec check ended on ``servo_hold``'s two 2 ns runs at ss_cold,
+   which start last since own rows follow the limits file's. Fix:
+   spice/whole_driver.spice, which every other whole-loop deck includes,
+   sets KLU. Side by side in one run (``signoff sim signoff/odedrive.toml
+   ripple_10k servo_hold --corner ss_cold`` in two clones), the runs took
+   375 and 384 s against 454 and 461 s (``servo_hold``, held 1 and 0) and
+   123 s against 157 s (``ripple_10k``), 0.79 to 0.83 of the time, and
+   the whole command 388 s against 466 s. ``servo_hold`` read -0.0006%
+   against 0.0003% and ``servo_settle`` 111 periods in both. The solver
+   moved ``ripple_10k`` from 45.7 to 49.6 dB: its load ripple, 0.26 and
+   0.17 mV, lies near what the one-cycle window holds with no ripple at
+   all (0.13 mV at ff_hot, the deck's comment), so the figure is good to
+   about 4 dB at ss_cold. Not fixed: a longer window or a run without
+   ripple subtracted would tell the rejection from that floor.
 
 Duty-code case at 0.78 of its earlier time
    One case at tt and 0.1 V took 947 s against 1210 s for the bench as it

@@ -125,7 +125,10 @@ clock pin. One case at tt and 0.1 V took 947 s (a 287 s settle run and a
 the bench as it was before the PI servo and the digital clock, which took
 1210 s (475 s and 731 s), with other runs on the machine beside both: a
 ratio of 0.78 against the aim of a third.
-`make sim` itself was not timed.
+`make sim CORNER=tt TEMP=27 VDD=1.8` in a fresh clone of 9afa650 with an
+empty HOME took 787 s (13 minutes) on the same machine, build included, with
+two or three one-off ngspice runs beside it; it printed a gain of 2.9078 and
+codes 1025/1025 (0 V) and 1201/848 (0.1 V), against the aim of 5 minutes.
 
 `make ota` runs the OTA's AC, stability, start-up, common-mode and
 offset-mismatch benches (`ota_offset` gives its sigma with `signoff sim
