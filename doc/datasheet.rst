@@ -314,12 +314,16 @@ The filter is one 180 uH inductor and one 175 nF capacitor to ground on each
 side. Its differential corner is near 40 kHz. Its common mode has no load
 and rings at 28 kHz with a Q near 35, which the differential loop does not
 see, because BD modulation leaves the common-mode duty outside it. The ring
-does reach the bridge common mode through the dead time. After a 10 us
+does reach the bridge common mode, through the switches' drop and the dead
+time and through the servo, which senses the bridge nodes. After a 10 us
 supply ramp the load common mode rings by about 2.2 V, and from 100 to
 150 us after the ramp the bridge common mode still lies 3.2% (tt) to 4.8%
 (ss_hot) of VDD from VDD/2 (``startup``, schematic blocks with the extracted
 OTA). A common-mode
-soft start at power-up is not built.
+soft start at power-up is not built; three tried in scratch runs did not
+help, because the carrier's centre, the OTA's common mode and the loop all
+start with the supply (design failures, bridge common mode after the supply
+ramp).
 
 The macro carries 200 pF from PVDD to PVSS with a damped branch, and 50 pF
 from VDD to VSS. The benches model the package as 1 nH and 50 mohm in each

@@ -528,7 +528,9 @@ what was done.
        unity gain now runs 8.7 MHz (ss_cold) to 16.2 MHz (ff_hot), with
        90.1 and 79.4 deg; the CMFB keeps 65.4 deg or more.
      - ``ota_stability`` and ``cmfb_stability`` in the driver's
-       configuration; ``ota_ac`` for the model.
+       configuration; ``ota_stability`` in the OTA's configuration, whose
+       bench takes the bias cell and the comparators as spice includes;
+       ``ota_ac`` for the model.
      - yes
    * - RV4
      - ``bias_startup`` reads 0 us at every corner on a 10 us ramp and
@@ -582,8 +584,14 @@ none of the project's benches. The findings are listed below.
        duty through the switch drop and the dead time. The error stays
        above 0.1% for 0.7 to 0.9 ms by estimate.
      - high
-     - None in the servo. A common-mode soft start at power-up (300 us or
-       more) is needed, and belongs with the enable sequence.
+     - None in the servo. Three soft starts that move the servo's target
+       and the carrier's centre from a ramp node were tried in scratch
+       runs and read +2.6 to +7.9% (doc/failures.rst, bridge common mode
+       after the supply ramp): the carrier's centre, the OTA's common mode
+       and the differential loop start at once with the supply. A start
+       that holds both halves, the carrier and the loop and then releases
+       the common mode on a ramp is needed, and belongs with the enable
+       sequence.
      - ``ramp_cm`` (pending).
      - no
    * - SV3
