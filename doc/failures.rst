@@ -576,9 +576,15 @@ Whole-loop benches on the default solver
    against 0.0003% and ``servo_settle`` 111 periods in both. The solver
    moved ``ripple_10k`` from 45.7 to 49.6 dB: its load ripple, 0.26 and
    0.17 mV, lies near what the one-cycle window holds with no ripple at
-   all (0.13 mV at ff_hot, the deck's comment), so the figure is good to
-   about 4 dB at ss_cold. Not fixed: a longer window or a run without
-   ripple subtracted would tell the rejection from that floor.
+   all (0.13 mV at ff_hot, the deck's comment). Between the clean-clone CI
+   runs of b989886 and 8d9ee04 (KLU) the row read 53.2 and 42.6 dB at tt,
+   45.7 and 49.6 dB at ss_cold, 54.0 and 47.7 dB at ss_hot, and 54.2 and
+   54.1 dB at ff_hot, so above about 45 dB the figure is the floor's and
+   not the circuit's. Not fixed: a longer window or a run without ripple
+   subtracted would tell the rejection from that floor. In the CI run of
+   8d9ee04 the spec check took 1729 s against 1752 s: the whole-loop rows
+   ahead of the duty-code cases ended sooner, but ``servo_hold``'s runs
+   (426 and 428 s) still start last, at 1301 s, and end the check.
 
 Duty-code case at 0.78 of its earlier time
    One case at tt and 0.1 V took 947 s against 1210 s for the bench as it
