@@ -586,6 +586,24 @@ Whole-loop benches on the default solver
    ahead of the duty-code cases ended sooner, but ``servo_hold``'s runs
    (426 and 428 s) still start last, at 1301 s, and end the check.
 
+Servo runs at the end of the spec check
+   In the clean-clone CI run of 8d9ee04 the spec check ended on
+   ``servo_hold``'s two runs of 112 periods at a 2 ns largest step (426 and
+   428 s, from 1301 to 1729 s), since the configuration's own rows start
+   after every row of the limits file. Fix: the mismatch and the near-held
+   state moved to spice/carrier_mismatch.spice, shared by two benches.
+   ``servo_hold`` starts near the held solution and reads two windows of
+   24 periods after 16 (64 periods); ``servo_settle`` first runs 32 periods
+   from the held state, whose last 16 give the final value, and then 40
+   periods from the written state, twice the 20 that its row allows, which
+   ``odedrive.bridge_cm settle --final-from`` counts against that value.
+   Side by side at ss_cold (``signoff sim signoff/odedrive.toml servo_hold
+   servo_settle`` against the earlier ``servo_hold`` with its held = 0 run,
+   in two clones), the command took 322 s against 514 s (0.63); the runs
+   took 317 and 309 s against 481 and 506 s. ``servo_hold`` read 0.0106%
+   of VDD (-0.0006% over the longer windows), and ``servo_settle`` 40
+   periods, the whole of its run (111 in the longer run).
+
 Duty-code case at 0.78 of its earlier time
    One case at tt and 0.1 V took 947 s against 1210 s for the bench as it
    was before the PI servo and the digital test clock, run side by side on

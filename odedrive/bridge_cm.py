@@ -67,6 +67,7 @@ def main(argv=None):
     parser.add_argument("--fsw", type=float, default=450e3)
     parser.add_argument("--start", type=float, default=0.0, help="first period starts here (s)")
     parser.add_argument("--final", type=int, default=48, help="last periods that give the final value")
+    parser.add_argument("--final-from", help="table whose last periods give the final value (default: TABLE's)")
     parser.add_argument("--tolerance", type=float, default=0.1, help="% of VDD")
     parser.add_argument("--name", default="cm")
     args = parser.parse_args(argv)
@@ -77,9 +78,15 @@ def main(argv=None):
     values = period_cm(table, 1 / args.fsw, args.start)
 
     if args.mode == "settle":
-        if not 1 <= args.final < values.size:
-            raise WaveformError(f"{values.size} periods leave no {args.final} for the final value")
-        final = float(np.mean(values[-args.final:]))
+        if args.final_from:
+            reference = period_cm(read_table(Path(args.dir) / args.final_from, COLUMNS), 1 / args.fsw)
+            if not 1 <= args.final <= reference.size:
+                raise WaveformError(f"{args.final_from}: {reference.size} periods, not {args.final}")
+        else:
+            reference = values
+            if not 1 <= args.final < values.size:
+                raise WaveformError(f"{values.size} periods leave no {args.final} for the final value")
+        final = float(np.mean(reference[-args.final:]))
         print(f"{args.name}_final_pct = {final:.5g}")
         print(f"{args.name}_settle_periods = {settle_periods(values, final, args.tolerance)}")
     else:

@@ -23,6 +23,11 @@ def bridge(periods, duty_a, duty_b, vdd=1.8, vss=0.0, points=400):
             "v_vdd": np.full_like(time, vdd), "v_vss": np.full_like(time, vss)}
 
 
+def save(path, table):
+    rows = np.column_stack([table[name] for name in HEADER.split()])
+    np.savetxt(path, rows, header=HEADER, comments="")
+
+
 def test_known_duties_give_their_common_mode():
     table = bridge(4, [0.5, 0.6, 0.5, 0.5], [0.5, 0.5, 0.3, 0.45])
     values = bridge_cm.period_cm(table, PERIOD)
@@ -52,13 +57,32 @@ def test_worst_offset_in_both_orders(values, worst):
 
 def test_command_prints_settle(tmp_path, capsys):
     duty = [0.6] * 3 + [0.5] * 60
-    table = bridge(63, duty, duty, points=100)
-    rows = np.column_stack([table[name] for name in HEADER.split()])
-    np.savetxt(tmp_path / "cm.txt", rows, header=HEADER, comments="")
+    save(tmp_path / "cm.txt", bridge(63, duty, duty, points=100))
     bridge_cm.main(["settle", "cm.txt", "--dir", str(tmp_path), "--final", "48"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["cm_final_pct"]) == pytest.approx(0.0, abs=0.2)
     assert printed["cm_settle_periods"] == "3"
+
+
+@pytest.mark.parametrize("held_a, final, settled", [(0.52, 1.0, "3"), (0.5, 0.0, "23"), (0.6, 5.0, "23")])
+def test_final_value_from_a_held_run(tmp_path, capsys, held_a, final, settled):
+    # the record sits at +5% for 3 periods and +1% after; its own tail would
+    # give 3 whatever the reference, so 0.0 and 5.0 show the reference is used
+    save(tmp_path / "cm.txt", bridge(23, [0.6] * 3 + [0.52] * 20, [0.5] * 23, points=100))
+    save(tmp_path / "held.txt", bridge(8, [held_a] * 8, [0.5] * 8, points=100))
+    bridge_cm.main(["settle", "cm.txt", "--dir", str(tmp_path), "--final", "4", "--final-from", "held.txt"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cm_final_pct"]) == pytest.approx(final, abs=0.05)
+    assert printed["cm_settle_periods"] == settled
+
+
+@pytest.mark.parametrize("held_periods", [0, 3])
+def test_missing_or_short_reference_fails(tmp_path, held_periods):
+    save(tmp_path / "cm.txt", bridge(23, [0.5] * 23, [0.5] * 23, points=100))
+    if held_periods:
+        save(tmp_path / "held.txt", bridge(held_periods, [0.5] * held_periods, [0.5] * held_periods, points=100))
+    with pytest.raises(WaveformError):
+        bridge_cm.main(["settle", "cm.txt", "--dir", str(tmp_path), "--final", "4", "--final-from", "held.txt"])
 
 
 def test_short_run_fails():
