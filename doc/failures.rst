@@ -602,7 +602,11 @@ Servo runs at the end of the spec check
    in two clones), the command took 322 s against 514 s (0.63); the runs
    took 317 and 309 s against 481 and 506 s. ``servo_hold`` read 0.0106%
    of VDD (-0.0006% over the longer windows), and ``servo_settle`` 40
-   periods, the whole of its run (111 in the longer run).
+   periods, the whole of its run (111 in the longer run). In the
+   clean-clone CI run of e9b691c they took 218 and 241 s and ended the spec
+   check at 1680 s, and the whole run took 1795 s, within the 30-minute aim
+   by 5 s; the duty-code cases started some 80 s later than in the run of
+   8d9ee04, so the margin lies inside the spread between runs.
 
 Duty-code case at 0.78 of its earlier time
    One case at tt and 0.1 V took 947 s against 1210 s for the bench as it
