@@ -181,7 +181,8 @@ extracted OTA.
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
 every configuration in `signoff/`. The clean-clone CI run of e9b691c, with
-an empty HOME, took 1795 s (29.9 minutes) on 8 cores of this machine and
+an empty HOME, took 1795 s (29.9 minutes) on the 8 AMD EPYC cores of this
+machine and
 exited 0. pytest passed 257 tests; the driver's spec check took 1680 s and
 its three planted faults 66 s; the driver's configuration ended SIGNOFF
 OPEN, with only the rows of `signoff/pending` failing, and the OTA's
