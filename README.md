@@ -182,9 +182,8 @@ extracted OTA.
 co-simulation library from source, runs `make test` and then `signoff run` on
 every configuration in `signoff/`. The clean-clone CI run of e9b691c, with
 an empty HOME, took 1795 s (29.9 minutes) on the 8 AMD EPYC cores of this
-machine and
-exited 0. pytest passed 257 tests; the driver's spec check took 1680 s and
-its three planted faults 66 s; the driver's configuration ended SIGNOFF
+machine and exited 0. pytest passed 257 tests; the driver's spec check took
+1680 s and its three planted faults 66 s; the driver's configuration ended SIGNOFF
 OPEN, with only the rows of `signoff/pending` failing, and the OTA's
 SIGNOFF PASS. The duty-code cases fill all eight cores from about 350 s to
 1100 s, and a case took 12 to 18 minutes (settle runs 331 to 448 s,
