@@ -163,6 +163,13 @@ CI run of e9b691c, SIGNOFF PASS).
 
 .. include:: characteristics.rst
 
+``supply_ripple_10k`` reads one 10 kHz cycle of the load, whose floor with
+no ripple at all is about 0.13 mV (51.7 dB for the 50 mV test ripple): the
+figure moved from 53.2 to 42.6 dB at tt between the clean-clone CI runs of
+b989886 and 8d9ee04 with the solver alone, so above about 45 dB it is the
+floor's and not the circuit's (doc/failures.rst, whole-loop benches on the
+default solver). The row's limit of 20 dB is met either way.
+
 In the netlist column, schematic means that the blocks other than the OTA
 were simulated from their schematics, with the OTA extracted wherever the
 bench holds it; configured means the netlist that the configuration names
