@@ -575,7 +575,11 @@ none of the project's benches. The findings are listed below.
        constant, attempt 4): Rcen of 1 Mohm lowers the peak to -5.2% and
        leaves -1.1% at period 20; CINT of 13.5 pF reaches the final value
        by period 18 with 54 deg at ss_hot, and leaves a 0.6% ring of the
-       filter's common mode. Both together were not run.
+       filter's common mode. Both together were not run. A carrier that
+       resets its peaks and valleys to CTR +/- VDD/12 removes the excursion
+       (attempt 5), but the written state's first periods still ring the
+       filter: 51 of 60 with an ideal reset, 21 to 25 only with the
+       filter's common mode damped in scratch.
      - ``servo_settle`` (pending).
      - no
    * - SV2

@@ -412,6 +412,47 @@ Servo time constant of 80 us
    its mismatch within a period, so that the excursion never reaches the
    bridge, is what the row needs. Not kept.
 
+   Attempt 5: a carrier that resets its own peaks and valleys. Rcen is
+   removed; at each clock edge a pulse of 20 to 30 ns (an RC delay and two
+   NAND2) closes a transmission gate from TRI to VH = CTR + VDD/12 at the
+   peak and to VL = CTR - VDD/12 at the valley, each level a copy of the
+   carrier current into Rc/3 onto 7.2 pF. The clocked carrier alone then
+   kept its mean within 1 mV of CTR at ss_cold, tt and ff_hot; with
+   standard-Vt gates it sat 23 mV low at ss_cold, where a gate at
+   mid-supply barely conducts from 1.62 V, so the gates are LVT. Plain
+   whole-driver runs at ss_cold (extracted OTA, 2 ns largest step, from the
+   written state with the mismatch, counted against each run's last six
+   periods):
+
+   - With an ideal reset (a scratch switch and levels) and the kept servo
+     the mismatch's excursion is gone (-0.1 to -0.8% from period 5,
+     against -7.3%), yet the row reads 51 of 60 periods, and 30 without the
+     mismatch: the written state's own first periods (+6%, then -2.8%) ring
+     the filter's common mode. With that common mode also damped (34 ohm
+     from each load node to VDD/2, scratch only) it reads 25, and 21
+     without the mismatch, where the kept servo's slow pole holds the last
+     -0.2%. The unchanged carrier with the damped filter reads 40 of 40.
+   - With the transistor reset the kept servo crossed at 42 to 53 kHz in a
+     copy of ``carrier_loop`` (the carrier's pole is gone; 62 to 103 deg
+     there, which leaves out the sampling delay). With the first,
+     standard-Vt gates it rang at about 50 kHz; with LVT gates it read 54
+     of 60. A pure integrator (Rz removed, CINT 29 or 20 pF: 10 and 14 kHz,
+     85 and 76 deg) took the written state's +6% over about 20 periods and
+     left the filter ringing by 0.3 to 0.5%: 60 of 60.
+   - At full scale (``signoff sim benches/mismatch.toml full_scale``, pure
+     integrator of 20 pF) one half stayed at 0 or 100% in two of five seeds
+     at both ss_cold and ss_hot, and the nominal ss_hot run stepped by
+     0.64% between periods, against 0.5% for ``pwm_loop_stability``. Near
+     98% the pulse crosses the triangle where the resets jump: the natural
+     swing is 0.83 (ss) to 1.33 (ff_hot) times VH - VL, so a reset moves TRI
+     by up to 12% of Vpp.
+
+   Cause: counted from the written state, the row needs the filter's
+   undamped common mode left still, and even an ideal carrier's first
+   periods ring it; and a reset carrier needs levels that track the
+   natural swing (Rc/3 as a switched capacitor) before it can run at full
+   scale. Not kept.
+
 Bridge common mode after the supply ramp
    From 100 to 150 us after a 10 us supply ramp the bridge common mode
    still reaches -3.2% (tt) to -4.8% (ss_hot) of VDD from VDD/2 (``signoff
