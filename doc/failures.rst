@@ -659,6 +659,18 @@ Duty-code case at 0.78 of its earlier time
    with the servo's slow pole of about 50 us (16 and 40 periods in, the
    window at ss_cold and 0.1 V spread by 1.61 and 0.90 ns). Not fixed.
 
+   Attempt: the 48 periods before the window in a run of their own at
+   trtol = 1 without the counter, handed on as written to a counting run
+   that opens the window 4 periods in (the test clock's phase taken modulo
+   its period, so the codes stay those of the earlier deck). Side by side at
+   tt and 0.1 V in one run on one machine: 339 + 486 + 204 s (1029 s)
+   against 333 + 651 s (984 s). The lead-in run's 48 periods cost 10.1 s
+   each, as much as a counting-run period with the counter (10.2 s), so the
+   tolerance and not the counter sets a period's cost. The window was
+   steadier (hand-over 0.15 against 1.26 ns, spread 0.40 against 0.84 ns)
+   and read the same codes, 1201 and 848, with errors of 0.0096 and
+   0.0160%. Not kept: it costs 5% more.
+
 OTA layout
 ----------
 
