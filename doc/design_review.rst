@@ -395,11 +395,13 @@ Matching sets three figures beyond the offset row.
        50 periods, and seed 1 still steps by 0.61% in that window. Not met
        within the 20 periods asked for, with ``servo_settle``. With the
        carrier's source and sink mirrors at four times their area (pfet
-       8/16, nfet 4/16, the same W/L), run side by side with the earlier
-       sizes on one machine, every half switches from period 24 at the
-       latest, where the earlier sizes left five of the ten stuck through
-       all 36 periods; five of the ten (ss_cold seeds 2, 4 and 5, ss_hot
-       seeds 4 and 5) still have a stuck period in the window, against six.
+       8/16, nfet 4/16, the same W/L), run side by side with the kept sizes
+       on one machine, every half switched from period 24 at the latest,
+       where the kept sizes left five of the ten stuck through all 36
+       periods; five of the ten (ss_cold seeds 2, 4 and 5, ss_hot seeds 4
+       and 5) still had a stuck period in the window, against six. Not
+       kept: ``duty_code`` at ss_cold and 0 V then failed its steadiness
+       check (doc/failures.rst, carrier mirrors at four times their area).
 
 6. Self-test logic, flow, behaviour benches and model
 -----------------------------------------------------

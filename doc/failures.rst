@@ -321,6 +321,23 @@ One half held off by mismatch at full scale
    halves switching. Not fixed in the bench, which starts from a written
    state without mismatch.
 
+Carrier mirrors at four times their area
+   The carrier's source and sink mirrors at four times their area (pfet
+   copies 8/16 in two fingers, nfet copies 4/16, the same W/L and headroom)
+   shortened the full-scale mismatch runs' stuck halves (design review,
+   section 5), kept ``carrier_servo_stability`` at 72.5 to 90.5 deg and
+   ``servo_hold`` at -0.006%, but in the clean-clone CI run of ed458a9 the
+   ``duty_code`` case at ss_cold and 0 V failed its steadiness check: both
+   halves' high times swung by 1.14 ns over the 16 window periods, against
+   1 ns (0.74 ns with the kept sizes). The swing is the filter's common
+   mode ringing at about 16 periods through the window. With the 48 periods
+   before the window in a run of their own at trtol = 1 (bench time,
+   duty-code case at 0.78) the case read 1.05 ns, and with the ring also
+   taken out at that second hand-over 0.98 ns after a hand-over step of
+   0.54 ns (plain ``signoff sim`` runs of scratch copies). Not kept: the
+   sizes are back, and the window at ss_cold and 0 V keeps 0.26 ns of
+   margin.
+
 Short pulse lost at the ss, low-supply, cold crossing
    At ss, 1.62 V, -20 C with res and cap low, half A's low pulse of about
    44 ns was lost in about one period of two, although the triangle stood up

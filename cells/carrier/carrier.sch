@@ -21,8 +21,8 @@ T {LVT follower keeps A2 below 1 V at ss_cold} 1000 -310 0 0 0.15 0.15 {}
 T {Rc 0.35/342: 333 kohm, 1.35 uA at 1.8 V, Rc Ctotal = 0.75/fsw} 1000 -170 0 0 0.15 0.15 {}
 T {RF 10 kohm: the loop-gain testbench opens the V-to-I loop here} 800 -70 0 0 0.15 0.15 {}
 T {source and sink copies} 1300 -720 0 0 0.3 0.3 {}
-T {LVT 8/16 in two fingers: 128 um2, four times 4/8 at the same W/L and headroom, for half the source-sink mismatch} 1400 -610 0 0 0.15 0.15 {}
-T {4/16: 64 um2 sink mirror, four times 2/8 at the same W/L} 2000 -210 0 0 0.15 0.15 {}
+T {LVT 4/8: 32 um2 and low gm/Id for source-sink match} 1400 -610 0 0 0.15 0.15 {}
+T {2/8: 16 um2 sink mirror} 2000 -210 0 0 0.15 0.15 {}
 T {switches: each current goes to TRI or to a rail, never stops} 1300 -40 0 0 0.3 0.3 {}
 T {CLK low: source charges TRI} 1700 70 0 0 0.15 0.15 {}
 T {CLK high: sink discharges TRI} 1700 250 0 0 0.15 0.15 {}
@@ -201,9 +201,9 @@ C {devices/lab_pin.sym} 760 -90 0 1 {name=l57 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 760 -30 0 1 {name=l58 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 740 -60 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -600 0 0 {name=MPD
-L=16
-W=8
-nf=2
+L=8
+W=4
+nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -212,9 +212,9 @@ C {devices/lab_pin.sym} 1360 -630 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l62 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1360 -600 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -600 0 0 {name=MPS
-L=16
-W=8
-nf=2
+L=8
+W=4
+nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -223,9 +223,9 @@ C {devices/lab_pin.sym} 1660 -630 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l66 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1660 -600 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MPK
-L=16
-W=8
-nf=2
+L=8
+W=4
+nf=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 1960 -630 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -600 0 0 {name=l70 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1960 -600 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -200 0 0 {name=MNK
-L=16
-W=4
+L=8
+W=2
 nf=1
 model=nfet_01v8
 spiceprefix=X
@@ -245,8 +245,8 @@ C {devices/lab_pin.sym} 1960 -170 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l74 sig_type=std_logic lab=NK}
 C {devices/lab_pin.sym} 1960 -200 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -200 0 0 {name=MNS
-L=16
-W=4
+L=8
+W=2
 nf=1
 model=nfet_01v8
 spiceprefix=X
