@@ -95,7 +95,10 @@ ngspice has no periodic noise analysis.
 Every row of the specification was met, and the driver's configuration ended
 SIGNOFF OPEN with two own rows in `signoff/pending`: `servo_settle` (40
 periods, the whole of its run, against 20 for the bridge common mode to
-settle with 3% carrier mismatch; 111 in an earlier run of 112 periods) and `ramp_cm` (the bridge common mode 3.2 to 4.4% of
+settle with 3% carrier mismatch; 111 in an earlier run of 112 periods;
+even a carrier reset to its levels every half period read 51 of 60 in
+scratch runs, because the written state's first periods ring the filter's
+undamped common mode) and `ramp_cm` (the bridge common mode 3.2 to 4.4% of
 VDD from VDD/2 after the supply ramp, against 1%). All three planted faults
 failed as planted. The duty-code errors were 0.0078% to 0.037% of the
 period over the eight cases, with the window's high times steady within
@@ -187,20 +190,18 @@ extracted OTA.
 
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
-every configuration in `signoff/`. The clean-clone CI run of e9b691c, with
-an empty HOME, took 1795 s (29.9 minutes) on the 8 AMD EPYC cores of this
-machine and exited 0. pytest passed 257 tests; the driver's spec check took
-1680 s and its three planted faults 66 s; the driver's configuration ended SIGNOFF
-OPEN, with only the rows of `signoff/pending` failing, and the OTA's
-SIGNOFF PASS. The duty-code cases fill all eight cores from about 350 s to
-1100 s, and a case took 12 to 18 minutes (settle runs 331 to 448 s,
-counting runs 336 to 653 s), against 38 to 60 minutes in the run of 68f5b83
-(5142 s in all). `servo_hold` and `servo_settle`, whose rows are the
-configuration's own and so start after every row of the limits file, took
-218 and 241 s and ended the check at 1679 s. That meets the 30-minute aim
-by 5 s, which is less than the spread between runs: the run of 8d9ee04,
-before the servo benches were shortened, took 1845 s, and in it the duty
-cases started some 80 s sooner. The driver's configuration gives the
+every configuration in `signoff/`. The clean-clone CI run of fa61d9f, with
+an empty HOME, took 1799 s (30.0 minutes, 1 s inside the 30-minute aim) on
+the 8 AMD EPYC cores of this machine and exited 0. pytest passed 257 tests;
+the driver's spec check took 1673 s and its three planted faults 80 s; the
+driver's configuration ended SIGNOFF OPEN, with only the rows of
+`signoff/pending` failing, and the OTA's SIGNOFF PASS. Its circuit is that
+of e9b691c and every figure of the table equals that run's. A duty-code case
+took 10 to 20 minutes (settle runs 235 to 333 s, counting runs 367 to
+845 s), against 38 to 60 minutes in the run of 68f5b83 (5142 s in all).
+The run of e9b691c took 1795 s and that of 8d9ee04, before the servo
+benches were shortened, 1845 s, so the margin to the aim is inside the
+spread between runs. The driver's configuration gives the
 duty-code bench 75 minutes and doubles every time-out (doc/failures.rst,
 bench time).
 
