@@ -6,10 +6,14 @@ bridge_switch: bridge half and its driver, on-resistance and dead time
 * The inductor is a 25 mA source, out of OUT in the first pass and into it in
 * the second. An edge towards the rail that the current already pulls the node
 * to follows the off-going switch, the other waits for the on-going one, so
-* the dead time of each edge is the difference of its two delays.
+* the dead time of each edge is the difference of its two delays. Passes 3
+* and 4 repeat the first two at 6 mA: the current-aided edges slow down by
+* the node's charge to VDD/2 over the current, which gives the node's
+* capacitance while both switches are open.
 .param fsw   = 450k
 .param tsw   = {1/fsw}
 .param iload = 25m
+.param ilow  = 6m
 
 * supply and input, 0 to vdd with 2 ns edges through 1 kohm
 VSUP   sup  0 {vdd}
@@ -27,13 +31,19 @@ ILOAD  out 0 {iload}
 
 .tran 0.2n {3 * tsw}
 
-* pass 1 with the current out of OUT, pass 2 into it
+* passes 1 and 3 with the current out of OUT, 2 and 4 into it
 .control
 set num_threads=1
 let tsw = 1/450e3
-foreach pass 1 2
+foreach pass 1 2 3 4
   if $pass = 2
     alterparam iload = -25m
+  end
+  if $pass = 3
+    alterparam iload = 6m
+  end
+  if $pass = 4
+    alterparam iload = -6m
   end
   reset
   run
@@ -59,16 +69,28 @@ foreach pass 1 2
     echo "diode_v = $&diode_v"
     set rise_slow = $&rise_ns
     set fall_fast = $&fall_ns
+    set rail = $&v_rail
+  end
+  if $pass = 2
+    set rise_fast = $&rise_ns
+    set fall_slow = $&fall_ns
+  end
+  if $pass = 3
+    set fall_low = $&fall_ns
   end
 end
 
-* the last pass's vectors are the fast rise and the slow fall
-let dead_rise_ns = $rise_slow - rise_ns
-let dead_fall_ns = fall_ns - $fall_fast
-echo "rise_delay_ns = $&rise_ns"
+* the last pass's rise is the current-aided one at 6 mA
+let dead_rise_ns = $rise_slow - $rise_fast
+let dead_fall_ns = $fall_slow - $fall_fast
+let slower_ns = ($fall_low - $fall_fast + rise_ns - $rise_fast) / 2
+let node_cap_pf = slower_ns / ($rail / 2 * (1 / 6 - 1 / 25))
+echo "rise_delay_ns = $rise_fast"
 echo "fall_delay_ns = $fall_fast"
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"
+echo "node_cap_pf = $&node_cap_pf"
+echo "test_current_ma = 25"
 rusage time
 .endc
 .end

@@ -9,7 +9,7 @@ carrier_wave: triangle amplitude, centre, frequency and droop
 * supply and bias
 vsup  sup 0 {vdd}
 rsup  sup vdd 0.1
-xbias vdd 0 vcm vdd vdd icar vdd bias
+xbias vdd 0 vcm vdd icmp icar vdd bias
 
 * clock, 0 to vdd with 2 ns edges through 50 ohm
 vclk  clks 0 pulse(0 {vdd} 0 2n 2n {tsw/2-2n} {tsw})
@@ -23,21 +23,86 @@ rctr  ctrs ctr 10k
 vmcar vdd vcar 0
 xcar  vcar 0 clk tri ctr icar carrier
 
-* Two comparator inputs, estimated as 0.21 pF kit capacitors each until the
-* comparator cell lands.
-xcmpa tri 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcmpb tri 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* Both comparators, each driving its driver, with their other inputs through
+* 1 kohm for the OTA's outputs. In the first pass those sit a quarter of the
+* triangle above and below VDD/2, so that every ramp crosses each once and
+* each output edge kicks charge into TRI; in the second they sit at ground
+* and nothing switches.
+.param quiet = 0
+vrefa refas 0 {(1 - quiet) * (vdd / 2 + vdd / 24)}
+rrefa refas refa 1k
+vrefb refbs 0 {(1 - quiet) * (vdd / 2 - vdd / 24)}
+rrefb refbs refb 1k
+xcmpa vdd 0 refa tri pwma icmp comparator
+xdrva vdd 0 vdd 0 pwma gpa gna driver
+xcmpb vdd 0 refb tri pwmb icmp comparator
+xdrvb vdd 0 vdd 0 pwmb gpb gnb driver
+cwtri tri 0 60f
 
 .ic v(tri)={vdd/2}
 
 .control
 set num_threads=1
-save v(tri) v(ctr) v(vdd) i(vmcar)
-tran 1n 80u 0 4n
-
-* window: the last four periods; CLK is high, and TRI falls, in the first half
+save v(tri) v(ctr) v(vdd) i(vmcar) v(refa) v(refb)
 let tsw  = 1/450e3
 let t0   = 32*tsw
+
+* Kicks: TRI's change across each output edge, less the same change in the
+* second pass. Each window runs from 40 ns before the comparator's crossing
+* to 60 ns after it, which holds its output edge at every corner.
+tran 1n 80u 0 4n
+meas tran cross_ra when v(tri)=v(refa) fall=1 td=$&t0
+meas tran cross_rb when v(tri)=v(refb) fall=1 td=$&t0
+meas tran cross_fb when v(tri)=v(refb) rise=1 td=$&t0
+meas tran cross_fa when v(tri)=v(refa) rise=1 td=$&t0
+let before = vector(4)
+let after = vector(4)
+let before[0] = cross_ra - 40n
+let before[1] = cross_rb - 40n
+let before[2] = cross_fb - 40n
+let before[3] = cross_fa - 40n
+let after = before + 100n
+let change = vector(4)
+let index = 0
+while index < 4
+  let at_before = before[index]
+  let at_after = after[index]
+  meas tran v_before find v(tri) at=$&at_before
+  meas tran v_after find v(tri) at=$&at_after
+  let change[index] = v_after - v_before
+  let index = index + 1
+end
+set times_before = ( $&before )
+set times_after = ( $&after )
+set changes = ( $&change )
+
+alterparam quiet = 1
+reset
+tran 1n 80u 0 4n
+let kick = vector(4)
+let index = 0
+foreach at $times_before
+  meas tran v_before find v(tri) at=$at
+  let kick[index] = - v_before
+  let index = index + 1
+end
+let index = 0
+foreach at $times_after
+  meas tran v_after find v(tri) at=$at
+  let kick[index] = kick[index] + v_after
+  let index = index + 1
+end
+let index = 0
+foreach change $changes
+  let kick[index] = $change - kick[index]
+  let index = index + 1
+end
+let kick_rise_mv = (kick[0] + kick[1]) / 2 * 1e3
+let kick_fall_mv = (kick[2] + kick[3]) / 2 * 1e3
+echo "kick_rise_mv = $&kick_rise_mv"
+echo "kick_fall_mv = $&kick_fall_mv"
+
+* window: the last four periods; CLK is high, and TRI falls, in the first half
 let t1   = 36*tsw
 meas tran vmax  max v(tri) from=$&t0 to=$&t1
 meas tran vmin  min v(tri) from=$&t0 to=$&t1

@@ -163,12 +163,12 @@ CI run of e9b691c, SIGNOFF PASS).
 
 .. include:: characteristics.rst
 
-``supply_ripple_10k`` reads one 10 kHz cycle of the load, whose floor with
-no ripple at all is about 0.13 mV (51.7 dB for the 50 mV test ripple): the
-figure moved from 53.2 to 42.6 dB at tt between the clean-clone CI runs of
-b989886 and 8d9ee04 with the solver alone, so above about 45 dB it is the
-floor's and not the circuit's (doc/failures.rst, whole-loop benches on the
-default solver). The row's limit of 20 dB is met either way.
+``supply_ripple_10k`` reads one 10 kHz cycle of the load in two runs with the
+ripple in opposite phases, and takes half their difference. What both runs
+share, about 0.1 mV at 10 kHz of the load's settling from the written
+state, drops out; a single run read between 42.6 and 53.2 dB at tt in
+earlier CI runs for that reason (doc/failures.rst, whole-loop benches on the
+default solver).
 
 In the netlist column, schematic means that the blocks other than the OTA
 were simulated from their schematics, with the OTA extracted wherever the
@@ -187,18 +187,33 @@ the bench's 1 ns steadiness check.
 
 The THD+N, 217 Hz rejection and agreement rows come from the Python model of
 the loop (``odedrive/model/``), fitted at each corner from block runs made
-inside the one ``model`` bench: the integrator's parts, the OTA's gain and
-pole, the carrier's amplitude and ramp bend, the comparators' delays, the
-bridge's on-resistance and dead time, and the noise bench's output noise.
-Between switching events the model steps the integrator, the OTA's pole,
-the carrier and both filter sides exactly with the matrix exponential, and
-it solves each comparator crossing as a root. THD+N is taken from 20 Hz to
-20 kHz over a Hann-windowed 20 ms record after a 2 ms settle. Besides the
-harmonics it holds the modulator's idle tones and, as an estimate of the
-noise, a seeded white sequence sized from the .noise figure. The model has
-no OTA, bias or common-mode supply path, so its 217 Hz rejection is that of
-the bridge's paths alone. The same bench runs the whole driver at 0.25 V
-for the agreement row.
+inside the one ``model`` bench: the integrator's parts and the lag of the Rf
+chain, the OTA's gain and pole, the carrier's amplitude and ramp bend under
+both comparators and the kick that each comparator edge gives it, the
+comparators' delays, and the bridge's on-resistance, dead time and node
+capacitance, with the noise bench's output noise. Between switching events
+the model steps the integrator, the feedback lag, the OTA's pole, the
+carrier, both filter sides and any open bridge node exactly with the matrix
+exponential, and it solves each comparator crossing and each diode clamp as
+a root. THD+N is taken from 20 Hz to 20 kHz over a Hann-windowed 20 ms record
+after a 2 ms settle. Its N holds, besides the harmonics, the modulator's idle
+tones and intermodulation products that fold into the band, what is left of
+the settle, and a seeded white sequence sized from the .noise figure as an
+estimate of the circuit's noise (the comparators' and carrier's noise are not
+in it). The same bench runs the whole driver at 0.25 V for the agreement row.
+
+The ``model_check`` bench holds the model to the transistors on the two
+figures that the model exists for, from its own block runs and fit. At 2 kHz
+and 10 mW, one cycle after 100 us, the model's THD over the whole driver's
+(harmonics to 20 kHz, largest step 2 ns) is the ``model_thd`` row. The
+model's rejection of 10 kHz supply ripple less that of ``ripple_10k``'s pair
+of runs is the ``model_ripple`` row. The model's supply paths are the
+carrier's amplitude, which follows VDD, and the bridge's rail. The two
+nearly cancel, and the transistors' residue (44.9 dB at tt, 73.6 dB at
+ff_hot) comes from a difference of the two paths' sizes that the model
+does not have, so the model reads 60.6 to 64.9 dB and ``model_ripple``
+stands in signoff/pending. Its 217 Hz rejection is that of the modelled
+paths alone.
 
 6. Typical curves
 -----------------

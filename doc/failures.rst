@@ -577,8 +577,88 @@ Crossing read back at its own root
    crossing back the other way. Fix: the crossing is pushed just past its
    tolerance before the state is handed on.
 
+Model's distortion 17 dB below the transistors'
+   At 2 kHz and 10 mW (0.8 V peak at the load) the model read THD 0.036%
+   at tt, with a flat odd series (H3 -76.8, H5 -75.0, H7 -74.3 dBc), where
+   the whole driver read 0.145% (H3 -59.8, H5 -61.5, H7 -66.5, H9 -71.4).
+   Cause: three mechanisms that the model did not have, and the carrier
+   block run's loads. The whole driver was run with one part made ideal in
+   a plain deck at a time (tt, extracted OTA, 45 periods from the written
+   state and one tone cycle, largest step 10 ns); the harmonics that each
+   run left are given below, in dBc.
+
+   ==========================================  ======  =====  =====  =====  =====
+   run                                         THD %   H3     H5     H7     H9
+   ==========================================  ======  =====  =====  =====  =====
+   as drawn                                    0.145   -59.8  -61.5  -66.5  -71.4
+   supply network ideal (no package)           0.138   -60.2  -62.2  -67.5  -68.2
+   Rin and Rf ideal resistors                  0.089   -65.4  -65.8  -68.3  -75.0
+   comparators ideal (tanh, no delay)          0.080   -65.3  -66.5  -72.7  -76.2
+   TRI buffered from the comparators           0.093   -63.0  -65.7  -75.4  -77.8
+   VOP and VON buffered from the comparators   0.141   -59.5  -64.1  -65.2  -69.5
+   OTA ideal (one pole at its GBW)             0.167   -60.4  -61.6  -62.0  -62.9
+   Rin, Rf and comparators ideal               0.045   -74.6  -93.6  -70.0  -77.1
+   Rin and Rf ideal, TRI buffered              0.053   -70.3  -73.5  -74.8  -75.0
+   as drawn, largest step 5 ns                 0.110   -61.7  -64.5  -69.0  -72.9
+   as drawn, largest step 2 ns                 0.115   -62.0  -63.4  -67.6  -73.0
+   ==========================================  ======  =====  =====  =====  =====
+
+   A carrier made ideal (a source-driven triangle about CTR) read 0.51%
+   because it also took Rcen out of the servo's loop, and was not used.
+   The mechanisms are these. Rf's capacitance to the substrate (33 fF at
+   each end of each unit) delays the fed-back bridge voltage by 17.4 ns.
+   Each comparator edge kicks its input pair's charge into the carrier
+   capacitor, which the other comparator sees as a step of TRI. While both
+   switches of a half are open the node is a 6.3 pF capacitance charged by
+   its inductor current, so a current-aided edge takes longer at low
+   current (0.79 ns at 25 mA, 2.41 ns at 3 mA) and the hard edge does not
+   move (4.43 ns at both). The carrier block run had two 0.21 pF kit
+   capacitors in place of the comparators' inputs, so it read Vpp 5%
+   below the loop's. The largest step of 10 ns itself added about 2 dB.
+   Fix: the model has the feedback lag, the kick and the open node, each
+   from a block run at the corner (integrator_parts, carrier_wave with both
+   comparators switching, bridge_switch at 6 mA), and carrier_wave loads
+   TRI with the real comparators and the wire estimate. The model then
+   read 0.110% at tt. The transistors' tone run takes 2 ns steps.
+
+Model's 10 kHz rejection 17 dB above the transistors'
+   With 50 mV at 10 kHz on the supply at 0.25 V input, the model read
+   69.6 dB and the whole driver 44.9 dB at tt (half the difference of two
+   runs with the ripple in opposite phases). Plain runs with the ripple on
+   one supply pin at a time gave the load 0.0456 of the ripple at -137.5
+   deg from VDD alone (the carrier's amplitude) and 0.0504 at 41.7 deg from
+   PVDD alone (the bridge's rail); the two paths nearly cancel, and the
+   transistors' residue is their 10% difference in size. The model's paths
+   were 0.0468 and 0.0472. Three attempts have not closed it.
+
+   1. The model's new mechanisms and the carrier's corrected Vpp: 61.6 dB
+      (paths 0.0487 and 0.0496).
+   2. The carrier's amplitude against a 10 kHz supply ripple in a block run:
+      it follows the supply with a ratio of 0.9988 and under 1 deg of lag
+      once the half-period between valley and peak is allowed for, and
+      1.001 at DC. Nothing to add.
+   3. The carrier's centre against the OTA outputs' common mode ripples by
+      5.5 mV at -103 deg with the ripple on VDD. Given to the model as a
+      shift of both comparators' thresholds, it moved the VDD path by
+      0.02%.
+
+   With ideal comparators the VDD path read 0.0470 and the PVDD path
+   0.0536; with an ideal OTA 0.0457 and 0.0558. The mechanism that sets
+   the paths' difference is not found. ``model_ripple`` stays open.
+
 Bench time
 ----------
+
+Block runs dearer for the model's new figures
+   The model's new parameters made two block runs dearer. Side by side at
+   tt in one run, carrier_wave took 22.9 s against 2.8 s (two passes with
+   both comparators and their drivers on TRI at 1 ns steps, for the kick)
+   and bridge_switch 14.7 s against 8.2 s (two more passes at 6 mA).
+   ripple_10k runs twice, with the ripple inverted. The model_check bench
+   took 838 to 1414 s a corner on the working tree, 600 to 1134 s of it the
+   transistors' tone run at 2 ns steps, with four to six other runs on the
+   machine; at 5 ns that run read 1.2 dB low at ff_hot (0.105% against
+   0.120%), so the step stays. Not fixed; it is the cost of the check.
 
 Duty-code cases past their time-out
    On the machine of these runs a duty-code settle run took 1136 s (tt, 0 V)

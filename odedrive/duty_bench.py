@@ -68,8 +68,8 @@ def settings(environ, names=SETTINGS):
     }
 
 
-def deck(body, header, netlist, vin, root=ROOT):
-    """Deck text: the body's title line, header, cells and input, then the body.
+def deck(body, header, netlist, vin, root=ROOT, params=None):
+    """Deck text: the body's title line, header, cells, input and params, then the body.
 
     A bench's own include without a folder (ota_network.spice) is taken from
     benches/, because the deck runs in the bench's folder; one that benches/
@@ -81,6 +81,7 @@ def deck(body, header, netlist, vin, root=ROOT):
     lines = [title, f".include {header}", f".include {netlist}"]
     if vin is not None:
         lines.append(f".param vin={vin}")
+    lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
 
     def bench_file(match):
         name = match.group(1)

@@ -34,11 +34,12 @@ VMPVSS PVSS   pvss_m  0
 * ----------------------------------------------------------------------------
 
 * differential source, 100 ohm a side, at a 0.6 V common mode; VSP is the
-* noise bench's input
+* noise bench's input, and a deck gives both sides a tone by altering their
+* sine's amplitude and frequency, which are 0 and 1 kHz here
 .subckt input_source INP INN vin=0 vcm=0.6
-VSP    inp_s  0 {vcm + vin/2} ac 1
+VSP    inp_s  0 dc {vcm + vin/2} ac 1 sin({vcm + vin/2} 0 1k)
 RSP    inp_s  INP 100
-VSN    inn_s  0 {vcm - vin/2}
+VSN    inn_s  0 dc {vcm - vin/2} sin({vcm - vin/2} 0 1k)
 RSN    inn_s  INN 100
 .ends input_source
 

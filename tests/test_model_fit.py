@@ -10,12 +10,13 @@ from odedrive import duty_bench
 from odedrive.model import bench, fit, runs, spectrum
 
 LOGS = {
-    "integrator_parts": "rin_kohm = 200.019\ncint_pf = 20.06\n",
+    "integrator_parts": "rin_kohm = 200.019\ncint_pf = 20.06\nrf_lag_ns = 17.3854\n",
     "ota_ac": "a0_db               =  1.107702e+02\ngbw_mhz = 1.149500e+01\na0_swing_db = 1.102900e+02\n",
-    "carrier_wave": "vpp_ratio = 0.16637\ndroop_pct = 4.5728\nfreq_khz = 450.03\n",
+    "carrier_wave": "kick_rise_mv = 0.55625\nkick_fall_mv = -0.56065\nvpp_ratio = 0.16637\ndroop_pct = 4.5728\nfreq_khz = 450.03\n",
     "comparator_delay": "fall_delay_ns = 4.7584\nrise_delay_ns = 7.534\nfall_delay_low_ns = 12.6\n",
     "bridge_switch": ("ron_p_ohm = 0.4764\nron_n_ohm = 0.358829\ndiode_v = 0.639409\nrise_delay_ns = 0.794\n"
-                      "fall_delay_ns = 0.976\ndead_rise_ns = 3.636\ndead_fall_ns = 1.185\n"),
+                      "fall_delay_ns = 0.976\ndead_rise_ns = 3.636\ndead_fall_ns = 1.185\nnode_cap_pf = 6.32893\n"
+                      "test_current_ma = 25\n"),
     "noise": "output_uvrms = 40.495\n",
 }
 
@@ -31,8 +32,14 @@ def test_known_figures():
     assert params.cint == pytest.approx(20.06e-12)
     assert params.gbw == pytest.approx(11.495e6)
     assert params.cmp_rise == pytest.approx(7.534e-9) and params.cmp_fall == pytest.approx(4.7584e-9)
-    assert params.drv_rise == pytest.approx(0.794e-9) and params.drv_fall == pytest.approx(0.976e-9)
-    assert params.dead_rise == pytest.approx(3.636e-9) and params.dead_fall == pytest.approx(1.185e-9)
+    assert params.rf_lag == pytest.approx(17.3854e-9)
+    assert params.kick_rise == pytest.approx(0.55625e-3) and params.kick_fall == pytest.approx(-0.56065e-3)
+
+    # the current-aided edges lose the node's charge to VDD/2 at 25 mA, 0.2278 ns
+    slew = 6.32893e-12 * 0.9 / 25e-3
+    assert params.node_cap == pytest.approx(6.32893e-12)
+    assert params.drv_rise == pytest.approx(0.794e-9 - slew) and params.drv_fall == pytest.approx(0.976e-9 - slew)
+    assert params.dead_rise == pytest.approx(3.636e-9 + slew) and params.dead_fall == pytest.approx(1.185e-9 + slew)
     assert params.ron_p == pytest.approx(0.4764) and params.ron_n == pytest.approx(0.358829)
     assert params.vpp_ratio == pytest.approx(0.16637) and params.vdd == 1.8
 
@@ -54,8 +61,14 @@ def test_missing_or_garbled_figure_fails(text):
 
 
 def test_figure_out_of_range_fails():
-    logs = dict(LOGS, carrier_wave="vpp_ratio = 0.16637\ndroop_pct = 4.5728\nfreq_khz = 225.0\n")
+    logs = dict(LOGS, carrier_wave=LOGS["carrier_wave"].replace("450.03", "225.0"))
     with pytest.raises(fit.FitError, match="carrier frequency"):
+        fit.parameters(figures(logs), 1.8)
+
+
+def test_node_slower_than_its_driver_fails():
+    logs = dict(LOGS, bridge_switch=LOGS["bridge_switch"].replace("node_cap_pf = 6.32893", "node_cap_pf = 63.2893"))
+    with pytest.raises(fit.FitError, match="charge to VDD/2"):
         fit.parameters(figures(logs), 1.8)
 
 

@@ -63,3 +63,23 @@ def test_garbled_record_fails(values):
 def test_silent_record_fails():
     with pytest.raises(spectrum.SpectrumError, match="fundamental"):
         spectrum.thdn_pct(np.zeros(8000), RATE, 1e3)
+
+
+def test_thd_of_known_harmonics_on_one_cycle():
+    time = np.arange(2000) / 4e6
+    values = 0.1 + 0.8 * np.sin(2 * np.pi * 2e3 * time) + 0.004 * np.sin(2 * np.pi * 6e3 * time + 1.1)
+    values += 0.003 * np.cos(2 * np.pi * 18e3 * time) + 0.05 * np.sin(2 * np.pi * 22e3 * time)
+    assert spectrum.thd_pct(values, 4e6, 2e3) == pytest.approx(100 * 0.005 / 0.8, rel=1e-9)
+    assert spectrum.harmonics(values, 4e6, 2e3)[2] == pytest.approx(0.004, rel=1e-9)
+
+
+def test_thd_of_a_partial_cycle_fails():
+    time = np.arange(1500) / 4e6
+    with pytest.raises(spectrum.SpectrumError, match="whole number"):
+        spectrum.thd_pct(np.sin(2 * np.pi * 2e3 * time), 4e6, 2e3)
+
+
+def test_thd_without_room_for_harmonics_fails():
+    time = np.arange(2000) / 4e6
+    with pytest.raises(spectrum.SpectrumError, match="no harmonic"):
+        spectrum.thd_pct(np.sin(2 * np.pi * 16e3 * time), 4e6, 16e3)

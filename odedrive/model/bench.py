@@ -30,6 +30,15 @@ def block_run(name, setup, vin=None):
     return fit.read_figures(log, fit.FIGURES[name], name)
 
 
+def print_fit(params):
+    """The fitted parameters that no block run prints as they are."""
+    print(f"tdead_rise_ns = {params.dead_rise * 1e9:.3f}")
+    print(f"tdead_fall_ns = {params.dead_fall * 1e9:.3f}")
+    print(f"tdriver_rise_ns = {params.drv_rise * 1e9:.3f}")
+    print(f"tdriver_fall_ns = {params.drv_fall * 1e9:.3f}")
+    print(f"tau_carrier_us = {params.tau * 1e6:.4g}", flush=True)
+
+
 def main(environ):
     start = time.monotonic()
     setup = duty_bench.settings(environ, SETTINGS)
@@ -37,9 +46,7 @@ def main(environ):
     # block runs and fit
     figures = {name: block_run(name, setup) for name in BLOCKS}
     params = fit.parameters(figures, setup["vdd"])
-    print(f"tdead_rise_ns = {params.dead_rise * 1e9:.3f}")
-    print(f"tdead_fall_ns = {params.dead_fall * 1e9:.3f}")
-    print(f"tau_carrier_us = {params.tau * 1e6:.4g}", flush=True)
+    print_fit(params)
 
     # model
     modelled = time.monotonic()

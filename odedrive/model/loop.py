@@ -5,15 +5,19 @@
 
 Differential integrator, with vg = VGP - VGN, vd = VOP - VON and the bridge
 nodes' difference vb = OUTP - OUTN (the OTA's common mode is held by its
-CMFB and the bridge's by the servo, so neither appears):
+CMFB and the bridge's by the servo, so neither appears). Rf's distributed
+capacitance to the substrate delays the fed-back difference, vf, by the
+chain's own lag:
 
-    Cint d(vd + vg)/dt = (vi - vg)/Rin - (vb + vg)/Rf        integrator
+    Cint d(vd + vg)/dt = (vi - vg)/Rin - (vf + vg)/Rf        integrator
+    tau_rf dvf/dt = vb - vf                                  feedback lag
     dvd/dt = wp (A0 vg - vd),   wp = 2 pi GBW / A0           OTA
 
 Each bridge node, then its filter half and the receiver:
 
     OUT = PVDD - Ron_p iL   (high),   -Ron_n iL   (low)
-    OUT = -Vd  or  PVDD + Vd by the sign of iL               dead time
+    Cnode dOUT/dt = -iL                                      both switches open
+    OUT = -Vd  or  PVDD + Vd                                 body diode clamped
     L diL/dt = OUT - Rdcr iL - vC                            filter inductor
     Cf dvC/dt = iL - (vC - vC')/Rload                        filter capacitor
 
@@ -22,6 +26,11 @@ exponential steps everything exactly:
 
     dTRI/dt = (+-k VDD - TRI)/tau                            carrier ramp
     vi = Vdc + Vac sin(w t),   VDD = Vsup + Vrip sin(wr t)   sources
+
+Each comparator's output edge kicks its input pair's charge into the
+carrier capacitor, a step in TRI that the other comparator sees:
+
+    TRI += k_rise  or  k_fall                                kickback
 """
 
 from dataclasses import dataclass, replace
@@ -36,10 +45,14 @@ from odedrive.model import carrier
 # State and switch states
 # ----------------------------------------------------------------------------
 
-STATES = ("x", "vd", "ilp", "vcp", "iln", "vcn", "tri", "sin", "cos", "rsin", "rcos", "one")
-X, VD, ILP, VCP, ILN, VCN, TRI, SIN, COS, RSIN, RCOS, ONE = range(len(STATES))
+STATES = ("x", "vd", "vf", "ilp", "vcp", "outp", "iln", "vcn", "outn", "tri",
+          "sin", "cos", "rsin", "rcos", "one")
+X, VD, VF, ILP, VCP, OUTP, ILN, VCN, OUTN, TRI, SIN, COS, RSIN, RCOS, ONE = range(len(STATES))
 
-HIGH, LOW, DEAD_LOW, DEAD_HIGH = range(4)
+# OUTP and OUTN are states only while their half is OPEN
+NODES = {ILP: OUTP, ILN: OUTN}
+
+HIGH, LOW, OPEN, DEAD_LOW, DEAD_HIGH = range(5)
 FALL, RISE = range(2)
 
 
@@ -55,6 +68,7 @@ class Parameters:
     cint:         float = 20e-12
     a0:           float = 3e5
     gbw:          float = 11e6
+    rf_lag:       float = 17.4e-9
     # carrier
     fsw:          float = 450e3
     vpp_ratio:    float = 1 / 6
@@ -62,6 +76,8 @@ class Parameters:
     # comparators, each edge's delay
     cmp_rise:     float = 7e-9
     cmp_fall:     float = 5e-9
+    kick_rise:    float = 0.41e-3
+    kick_fall:    float = -0.27e-3
     # driver and bridge
     drv_rise:     float = 1e-9
     drv_fall:     float = 1e-9
@@ -70,6 +86,7 @@ class Parameters:
     ron_p:        float = 0.48
     ron_n:        float = 0.36
     diode:        float = 0.64
+    node_cap:     float = 2.8e-12
     # filter and receiver
     inductance:   float = 180e-6
     dcr:          float = 0.5
@@ -107,6 +124,8 @@ def bridge_node(state, current, params):
         row[current] -= params.ron_p
     elif state == LOW:
         row[current] -= params.ron_n
+    elif state == OPEN:
+        row[NODES[current]] = 1
     elif state == DEAD_LOW:
         row[ONE] = -params.diode
     elif state == DEAD_HIGH:
@@ -129,7 +148,10 @@ def system(params, direction, state_p, state_n):
     vg[X], vg[VD] = 1, -1
     vi = np.zeros(count)
     vi[ONE], vi[SIN] = params.vin_dc, params.vin_ac
-    matrix[X] = ((vi - vg) / params.rin - (outp - outn + vg) / params.rf) / params.cint
+    fed = np.zeros(count)
+    fed[VF] = 1
+    matrix[X] = ((vi - vg) / params.rin - (fed + vg) / params.rf) / params.cint
+    matrix[VF] = (outp - outn - fed) / params.rf_lag
     wp = 2 * np.pi * params.gbw / params.a0
     matrix[VD] = wp * params.a0 * vg
     matrix[VD, VD] -= wp
@@ -142,6 +164,11 @@ def system(params, direction, state_p, state_n):
         matrix[voltage, current] = 1 / params.cfilter
         matrix[voltage, voltage] = -1 / (params.rload * params.cfilter)
         matrix[voltage, other] = 1 / (params.rload * params.cfilter)
+
+    # bridge nodes with both switches open
+    for current, state in ((ILP, state_p), (ILN, state_n)):
+        if state == OPEN:
+            matrix[NODES[current], current] = -1 / params.node_cap
 
     # carrier ramp, falling while CLK is high
     tau = params.tau
@@ -187,7 +214,7 @@ class Propagator:
 
 def propagators(params, step):
     """Propagator of every mode, keyed (direction, state_p, state_n)."""
-    states = (HIGH, LOW, DEAD_LOW, DEAD_HIGH)
+    states = (HIGH, LOW, OPEN, DEAD_LOW, DEAD_HIGH)
     return {
         (direction, state_p, state_n): Propagator(system(params, direction, state_p, state_n), step)
         for direction, state_p, state_n in product((FALL, RISE), states, states)

@@ -5,9 +5,10 @@
 peaks on grid points. A comparator whose input changes sign within a step
 has its crossing solved as the root of row . x(s) on that step, and its edge
 reaches the bridge after its comparator and driver delays: the off-going
-switch opens first, the on-going one closes a dead time later. In the dead
-time the node sits a diode beyond the rail that its inductor current pulls it
-to, taken at the start of the dead time.
+switch opens first, the on-going one closes a dead time later. In between
+the node is its own capacitance, charged by its inductor current, until a
+body diode clamps it; that clamp is a crossing solved in the same way. The
+comparator's kick reaches TRI at the comparator's output edge.
 
 Two crossings of one comparator within one step (a pulse under 35 ns) are
 not seen.
@@ -19,13 +20,14 @@ import numpy as np
 from scipy.optimize import brentq
 
 from odedrive.model.loop import (
-    COS, DEAD_HIGH, DEAD_LOW, FALL, HIGH, ILN, ILP, LOW, ONE, RCOS, RISE, TRI, VCN, VCP, VD, X,
-    ModelError, STATES, propagators,
+    COS, DEAD_HIGH, DEAD_LOW, FALL, HIGH, ILN, ILP, LOW, NODES, ONE, OPEN, RCOS, RISE, TRI, VCN, VCP, VD, VF,
+    X, ModelError, STATES, bridge_node, propagators,
 )
 
 STEPS     = 64
 TOLERANCE = 1e-13
 HALVES    = (ILP, ILN)
+KICK      = -1
 
 
 def comparator_rows():
@@ -44,6 +46,7 @@ def start_state(params, vbridge=0.0):
     state[X] = state[VD] * (1 + 1 / params.a0)
     current = vbridge / (params.rload + 2 * params.dcr)
     state[ILP], state[ILN] = current, -current
+    state[VF] = vbridge
     state[VCP] = params.vdd / 2 + current * params.rload / 2
     state[VCN] = params.vdd / 2 - current * params.rload / 2
     state[TRI] = vpp / 2
@@ -51,13 +54,27 @@ def start_state(params, vbridge=0.0):
     return state
 
 
-def edges(params, rising):
-    """Delays from a comparator's crossing to the off-going and on-going switch."""
+def edge_events(params, time, half, rising):
+    """Events of one comparator edge, as (time, order, half, action).
+
+    The comparator's output kicks TRI, the off-going switch opens and the
+    on-going one closes a dead time later.
+    """
     if rising:
-        opens = params.cmp_rise + params.drv_rise
-        return opens, opens + params.dead_rise
-    opens = params.cmp_fall + params.drv_fall
-    return opens, opens + params.dead_fall
+        output = time + params.cmp_rise
+        opens = output + params.drv_rise
+        return [(output, 0, half, KICK), (opens, 1, half, OPEN), (opens + params.dead_rise, 2, half, HIGH)]
+    output = time + params.cmp_fall
+    opens = output + params.drv_fall
+    return [(output, 0, half, KICK), (opens, 1, half, OPEN), (opens + params.dead_fall, 2, half, LOW)]
+
+
+def clamp_rows(params, half):
+    """Rows of an open node less each diode's clamp level, with the clamp that each crossing reaches."""
+    current = HALVES[half]
+    node = bridge_node(OPEN, current, params)
+    clamps = (DEAD_LOW, DEAD_HIGH)
+    return [node - bridge_node(clamp, current, params) for clamp in clamps], clamps
 
 
 def crossing(probe, length, high):
@@ -108,34 +125,51 @@ def simulate(params, periods, vbridge=0.0, steps=STEPS, crossings=None):
             else:
                 following = mode.step(state, until - time)
 
-            # earliest comparator crossing in this stretch
+            # earliest comparator crossing or diode clamp in this stretch
             first = None
             for half, row in enumerate(rows):
                 if (row @ following > 0) != pwm[half]:
                     at = crossing(mode.probe(state, row), until - time, pwm[half])
                     if first is None or at < first[0]:
-                        first = (at, half)
+                        first = (at, half, None)
+            for half in (0, 1):
+                if bridge[half] != OPEN:
+                    continue
+                for row, clamp in zip(*clamp_rows(params, half)):
+                    above = row @ state > 0
+                    if (row @ following > 0) != above:
+                        at = crossing(mode.probe(state, row), until - time, above)
+                        if first is None or at < first[0]:
+                            first = (at, half, clamp)
 
             if first is not None:
-                at, half = first
+                at, half, clamp = first
                 state = mode.step(state, at)
                 time += at
+                if clamp is not None:
+                    bridge[half] = clamp
+                    continue
                 pwm[half] = not pwm[half]
                 if crossings is not None:
                     crossings.append((time, half, pwm[half]))
-                opens, closes = edges(params, pwm[half])
                 pending = [event for event in pending if event[2] != half]
                 heapq.heapify(pending)
-                heapq.heappush(pending, (time + opens, 0, half, None))
-                heapq.heappush(pending, (time + closes, 1, half, HIGH if pwm[half] else LOW))
+                for event in edge_events(params, time, half, pwm[half]):
+                    heapq.heappush(pending, event)
                 continue
 
             state, time = following, until
             while pending and pending[0][0] <= time:
-                _, _, half, target = heapq.heappop(pending)
-                if target is None:
-                    target = DEAD_LOW if state[HALVES[half]] > 0 else DEAD_HIGH
-                bridge[half] = target
+                _, _, half, action = heapq.heappop(pending)
+                state = state.copy()
+                if action == KICK:
+                    state[TRI] += params.kick_rise if pwm[half] else params.kick_fall
+                elif action == OPEN:
+                    current = HALVES[half]
+                    state[NODES[current]] = bridge_node(bridge[half], current, params) @ state
+                    bridge[half] = OPEN
+                else:
+                    bridge[half] = action
             if time >= stop:
                 break
 

@@ -46,6 +46,14 @@ def thdn(params, frequency=1e3, load_peak=LOAD_PEAK, settle_s=SETTLE_S, record_s
     return spectrum.thdn_pct(load, rate, frequency), spectrum.tone_amplitude(load, rate, frequency)
 
 
+def thd(params, frequency, load_peak=LOAD_PEAK, settle_s=SETTLE_S):
+    """THD in % of one cycle of a noiseless sine sized for load_peak, after settle_s."""
+    params = params.at(vin_ac=load_peak / closed_loop_gain(params), fin=frequency, vin_dc=0.0, ripple=0.0)
+    settle = int(round(settle_s * params.fsw))
+    load = modulator.simulate(params, settle + whole_periods(params, 1 / frequency, frequency, least=1))
+    return spectrum.thd_pct(load[settle * modulator.STEPS:-1], modulator.STEPS * params.fsw, frequency)
+
+
 def ripple_frequency(params, nominal=RIPPLE_HZ):
     """Nearest frequency to nominal with a whole number of carrier periods a cycle."""
     return params.fsw / round(params.fsw / nominal)
@@ -70,6 +78,13 @@ def dc_load(params, vin=DC_INPUT, window=DC_WINDOW):
     params = params.at(vin_dc=vin, vin_ac=0.0, ripple=0.0)
     load = modulator.simulate(params, window[1], vbridge=vin * params.rf / params.rin)
     return float(np.mean(load[window[0] * modulator.STEPS:window[1] * modulator.STEPS]))
+
+
+def ratio_db(model, transistor):
+    """The model's figure over the transistors', in dB of an amplitude."""
+    if not (model > 0 and transistor > 0):
+        raise spectrum.SpectrumError(f"figures of {model} and {transistor} have no ratio in dB")
+    return 20 * np.log10(model / transistor)
 
 
 def match_pct(model_v, transistor_v):

@@ -40,9 +40,9 @@ def bin_power(record, rate):
     return np.fft.rfftfreq(record.size, 1 / rate), power
 
 
-def whole_cycles(record, rate, frequency):
+def whole_cycles(record, rate, frequency, least=2):
     cycles = record.size * frequency / rate
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2:
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < least:
         raise SpectrumError(f"record holds {cycles:.6g} cycles of {frequency:.6g} Hz, not a whole number")
     return int(round(cycles))
 
@@ -60,6 +60,31 @@ def thdn_pct(record, rate, frequency, band=BAND):
     if fundamental <= 0:
         raise SpectrumError("no fundamental in the record")
     return 100 * np.sqrt(power[inside].sum() / fundamental)
+
+
+def harmonics(record, rate, frequency, band=BAND):
+    """Peak amplitudes of the fundamental and each harmonic up to band's top.
+
+    The record holds whole cycles on a uniform grid, so each harmonic sits on
+    a bin of the unwindowed transform.
+    """
+    cycles = whole_cycles(np.asarray(record), rate, frequency, least=1)
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or not np.all(np.isfinite(record)):
+        raise SpectrumError("record is not one-dimensional or not finite")
+    count = int(band[1] // frequency)
+    if count < 2 or count * cycles >= record.size / 2:
+        raise SpectrumError(f"no harmonic of {frequency:.6g} Hz within {band[1]:.6g} Hz and half the rate")
+    spectrum = np.fft.rfft(record) * 2 / record.size
+    return np.abs(spectrum[cycles * np.arange(1, count + 1)])
+
+
+def thd_pct(record, rate, frequency, band=BAND):
+    """THD in %: every harmonic within band over the fundamental, noise left out."""
+    parts = harmonics(record, rate, frequency, band)
+    if parts[0] <= 0:
+        raise SpectrumError("no fundamental in the record")
+    return 100 * np.sqrt(np.sum(parts[1:] ** 2)) / parts[0]
 
 
 def tone_amplitude(record, rate, frequency):
