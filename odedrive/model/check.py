@@ -6,16 +6,18 @@
 The model's THD of one tone and its rejection of 10 kHz supply ripple, each
 against the whole driver on transistors at the same corner and condition.
 The fit is this bench's own, from the block runs of the model bench, since
-benches share no results.
+benches share no results. The transistors' tone run is the longest, so it
+starts as soon as the input level is known and runs beside the rest.
 """
 
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from odedrive import duty_bench, tone
 from odedrive.model import bench, fit, runs, spectrum
 from odedrive.model.carrier import CarrierError
-from odedrive.model.loop import ModelError
+from odedrive.model.loop import ModelError, Parameters
 from odedrive.waveform import WaveformError, read_table, resample
 
 TONE_HZ   = 2e3
@@ -23,9 +25,14 @@ RIPPLE_HZ = 10e3
 STEP      = 5e-9
 
 
-def transistor_thd(setup, params):
-    """THD in % of the last tone cycle of the whole driver, at the model's input level."""
-    peak = runs.LOAD_PEAK / runs.closed_loop_gain(params)
+def tone_peak(parts):
+    """Input peak for the model's load peak, from the resistors' block run."""
+    rin, rf = fit.resistors(parts)
+    return runs.LOAD_PEAK / runs.closed_loop_gain(Parameters(rin=rin, rf=rf))
+
+
+def transistor_thd(setup, peak):
+    """THD in % of the last tone cycle of the whole driver for an input of peak V."""
     body = (duty_bench.ROOT / "benches" / "model_tone.sp").read_text()
     text = duty_bench.deck(body, setup["header"], setup["netlist"], None,
                            params={"tone_peak": peak, "tone_hz": TONE_HZ})
@@ -51,19 +58,24 @@ def transistor_rejection(setup):
 def main(environ):
     start = time.monotonic()
     setup = duty_bench.settings(environ, bench.SETTINGS)
-    figures = {name: bench.block_run(name, setup) for name in bench.BLOCKS}
-    params = fit.parameters(figures, setup["vdd"])
-    bench.print_fit(params)
+    figures = {"integrator_parts": bench.block_run("integrator_parts", setup)}
 
-    # model
-    model_thd = runs.thd(params, TONE_HZ)
-    model_rejection, _ = runs.rejection_db(params, nominal=RIPPLE_HZ)
-    print(f"thd_model_pct = {model_thd:.5g}")
-    print(f"rejection_model_db = {model_rejection:.4g}", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tone = pool.submit(transistor_thd, setup, tone_peak(figures["integrator_parts"]))
+        figures.update({name: bench.block_run(name, setup) for name in bench.BLOCKS if name not in figures})
+        params = fit.parameters(figures, setup["vdd"])
+        bench.print_fit(params)
 
-    # transistors
-    transistor_thd_pct = transistor_thd(setup, params)
-    transistor_rejection_db = transistor_rejection(setup)
+        # model
+        model_thd = runs.thd(params, TONE_HZ)
+        model_rejection, _ = runs.rejection_db(params, nominal=RIPPLE_HZ)
+        print(f"thd_model_pct = {model_thd:.5g}")
+        print(f"rejection_model_db = {model_rejection:.4g}", flush=True)
+
+        # transistors
+        transistor_rejection_db = transistor_rejection(setup)
+        transistor_thd_pct = tone.result()
+
     print(f"thd_transistor_pct = {transistor_thd_pct:.5g}")
     print(f"rejection_transistor_db = {transistor_rejection_db:.4g}")
     print(f"thd_gap_db = {runs.ratio_db(model_thd, transistor_thd_pct):.3g}")

@@ -60,6 +60,15 @@ def check(name, value, low, high):
     return value
 
 
+def resistors(parts):
+    """Rin with its source and Rf, in ohms, from the integrator_parts figures.
+
+    Rf is three Rin units, so its ratio to Rin is exact.
+    """
+    unit = check("rin_kohm", parts["rin_kohm"], 100, 400) * 1e3
+    return unit + SOURCE_OHM, 3 * unit
+
+
 def parameters(figures, vdd):
     """Parameters of the loop from every block run's figures, keyed by run."""
     missing = [name for name in FIGURES if name != "model_dc" and name not in figures]
@@ -70,8 +79,7 @@ def parameters(figures, vdd):
     bridge = figures["bridge_switch"]
     check("carrier frequency", wave["freq_khz"] * 1e3, 0.99 * CLOCK_HZ, 1.01 * CLOCK_HZ)
 
-    # Rf is three Rin units, so its ratio to Rin is exact
-    unit = check("rin_kohm", parts["rin_kohm"], 100, 400) * 1e3
+    rin, rf = resistors(parts)
 
     # The bench's current-aided edges include the node's charge to VDD/2 at
     # the test current, which the model adds itself while both switches are
@@ -85,8 +93,8 @@ def parameters(figures, vdd):
         raise FitError(f"driver delays of {rise * 1e9:.3g} and {fall * 1e9:.3g} ns are shorter than the node's "
                        f"{slew * 1e9:.3g} ns charge to VDD/2")
     return Parameters(
-        rin=unit + SOURCE_OHM,
-        rf=3 * unit,
+        rin=rin,
+        rf=rf,
         cint=check("cint_pf", parts["cint_pf"], 10, 40) * 1e-12,
         a0=10 ** (check("a0_db", min(ota["a0_db"], ota["a0_swing_db"]), 20, 200) / 20),
         gbw=check("gbw_mhz", ota["gbw_mhz"], 0.1, 1000) * 1e6,
