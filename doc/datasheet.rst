@@ -177,11 +177,12 @@ for the bench (the RTL and the routed counter for the self-test and flow
 rows). The OTA's loop rows now read schematic because their bench holds the
 schematic bias cell and comparators beside the extracted OTA.
 
-Every row of the specification was met in that run. Two own rows were not:
-``servo_settle`` (40 periods, the whole of its run, against 20) and
-``ramp_cm`` (-4.4% of VDD against 1%), both in signoff/pending. Each duty-code case settles the loop
-for 250 periods without the co-simulated counter and then counts in a run
-that starts the window 48 periods in, with a digital test clock; the
+Every row of the specification was met in that run. Three own rows were
+not, and stand in signoff/pending: ``servo_settle`` (40 periods, the whole
+of its run, against 20), ``ramp_cm`` (-4.4% of VDD against 1%) and
+``model_ripple`` (+16.7 dB at tt against 3 dB). Each duty-code case settles
+the loop for 250 periods without the co-simulated counter and then counts in
+a run that starts the window 48 periods in, with a digital test clock; the
 highest high-time spread over the window was 0.84 ns (tt, 0.1 V) against
 the bench's 1 ns steadiness check.
 
@@ -210,9 +211,9 @@ model's rejection of 10 kHz supply ripple less that of ``ripple_10k``'s pair
 of runs is the ``model_ripple`` row. The model's supply paths are the
 carrier's amplitude, which follows VDD, and the bridge's rail. The two
 nearly cancel, and the transistors' residue (44.9 dB at tt, 73.6 dB at
-ff_hot) comes from a difference of the two paths' sizes that the model
-does not have, so the model reads 60.6 to 64.9 dB and ``model_ripple``
-stands in signoff/pending. Its 217 Hz rejection is that of the modelled
+ff_hot in the clean-clone CI run of 6a4f882) comes from a difference of the
+two paths' sizes that the model does not have, so the model reads 60.6 to
+64.9 dB and ``model_ripple`` stands in signoff/pending. Its 217 Hz rejection is that of the modelled
 paths alone.
 
 6. Typical curves

@@ -457,7 +457,10 @@ in the table.
      - medium
      - None in the model. The figure is a stretch row and is read as the
        rejection of those paths alone; the transistor rows
-       ``supply_ripple_10k`` and ``supply_dc`` hold the whole circuit.
+       ``supply_ripple_10k`` and ``supply_dc`` hold the whole circuit. With
+       the model's new mechanisms it reads 92.5 to 96.2 dB, and the
+       model's 10 kHz rejection is held to the transistors' by
+       ``model_ripple`` (RV6).
      - ``supply_ripple_217`` (stretch, model); ``supply_ripple_10k`` and
        ``supply_dc`` at four corners.
      - no
@@ -478,18 +481,22 @@ in the table.
        divider, which the model's block runs did not see; ``model_match``
        read 7.9% at tt. Since the OTA benches run on the bias cell, the
        model's OTA block run sees it too and the fit stops on its gain
-       (-68.7 dB), so the slip is caught through ``gain`` (2.69 V/V) and a
-       fault caught through a model figure is open (signoff/pending).
-     - ``[[fault]]`` bias_vcm_decimal against ``gain``.
-     - part
+       (-68.7 dB), so the slip is caught through ``gain`` (2.69 V/V). The
+       comparator's input pair at ten times its width moves the model's
+       THD+N past 0.5% at ff_hot through its kick (RV12).
+     - ``[[fault]]`` bias_vcm_decimal against ``gain``;
+       comparator_input_decimal against ``thd_n``.
+     - yes
 
 7. Review of the signed-off driver
 ----------------------------------
 
 The signed-off driver was read netlist by netlist and run outside the
 project's benches. The findings that concern the servo, the duty-code
-bench's cost and the OTA's and bias cell's benches are listed below with
-what was done.
+bench's cost, the OTA's and bias cell's benches, and the model (RV5 to RV7,
+RV9 and RV12) are listed below with what was done. The model's runs are in
+doc/failures.rst (model's distortion 17 dB below the transistors', model's
+10 kHz rejection 17 dB above the transistors').
 
 .. list-table::
    :header-rows: 1
@@ -550,6 +557,69 @@ what was done.
        without the start-up device stays at 14 to 50 fA at tt and ss_cold
        and reads 1e6 us.
      - ``bias_ramp_fast`` and ``bias_ramp_slow`` rows, every corner.
+     - yes
+   * - RV5
+     - The model reads THD+N of 0.026 to 0.039% at 1 kHz and 10 mW, with
+       H3 near -81 dBc at tt, where the whole driver reads THD 0.085% at
+       tt with a flat odd series about 15 dB higher. At 2 kHz the model
+       read 0.036% and the driver 0.145% (largest step 10 ns).
+     - high
+     - Runs with one part ideal at a time found three missing mechanisms,
+       now in the model from block runs at the corner: the 17.4 ns lag of
+       the Rf chain (integrator_parts), each comparator edge's kick into
+       TRI (carrier_wave, both comparators switching) and the bridge node's
+       6.3 pF while both switches are open (bridge_switch at 6 mA).
+       carrier_wave loads TRI with the real comparators, which put Vpp 5%
+       above the old estimate. The transistors' tone run takes 2 ns steps.
+     - ``model_thd`` at four corners: -1.59 (ff_hot) to +1.54 dB (ss_cold)
+       in the clean-clone CI run of b43b287.
+     - yes
+   * - RV6
+     - With 50 mV at 10 kHz on the supply the model reads 68.3 dB near tt,
+       where ``ripple_10k`` read 47.7 dB (tt) and 41.9 dB (ss_hot), so the
+       model's 217 Hz figure is not supported.
+     - high
+     - ``ripple_10k`` reads half the difference of two runs with the ripple
+       in opposite phases, which takes out its floor (44.9 dB at tt). The
+       model's two supply paths agree with the transistors' pin by pin
+       within 2% (PVDD) and 6% (VDD), but the transistors' residue is a
+       10% difference of the two, which three attempts did not model. The
+       model reads 60.6 to 64.9 dB and the transistors 44.9 (tt) to
+       73.6 dB (ff_hot).
+     - ``model_ripple`` (pending).
+     - no
+   * - RV7
+     - ``model_match`` compares the load at 0.25 V DC, which the loop sets
+       by Rf/Rin and the DCR divider, so no model error moves it.
+     - medium
+     - The locked row stays. ``model_thd`` compares a figure that each of
+       the model's mechanisms moves: at tt the model's THD at 2 kHz falls
+       from 0.110% to 0.088% without the kick and to 0.066% without the
+       feedback lag, about 2 and 4 dB against the row's 2 dB.
+     - ``model_thd``; ``model_ripple`` (pending).
+     - yes
+   * - RV9
+     - ``ripple_10k`` reads one 10 kHz cycle, whose floor with no ripple
+       is about 0.13 mV (51.7 dB); between two CI runs the row moved from
+       53.2 to 42.6 dB at tt with the solver alone.
+     - medium
+     - The bench runs twice, the second time with the ripple inverted, and
+       reads half the difference of the two runs' 10 kHz parts as complex
+       numbers, so what both share drops out. At tt the pair reads 44.9 dB
+       with a shared part of 0.096 mV; a plain pair run 200 us longer read
+       43.7 dB from its last cycle and 45.3 dB from its last three.
+     - ``supply_ripple_10k`` at every corner; ``test_tone.py`` with a
+       shared settling tail.
+     - yes
+   * - RV12
+     - The planted VCM fault moves no figure of the model; only the
+       transistor side moves.
+     - high
+     - A second fault, comparator_input_decimal, enters the comparator's
+       input pair at ten times its width. carrier_wave reads a kick of
+       3.4 mV for 0.56 mV at tt, and the model's THD+N at 1 kHz reads 5.6%
+       at ff_hot. The VCM fault stays as it is.
+     - ``[[fault]]`` comparator_input_decimal against ``thd_n``.
      - yes
 
 8. Review of the PI servo
@@ -640,74 +710,4 @@ none of the project's benches. The findings are listed below.
      - low
      - Cell notes corrected; the simulated margins already held it.
      - ``carrier_loop``.
-     - yes
-
-9. Review of the model
-----------------------
-
-The model was held to the whole driver on the two figures that it exists
-for, THD and supply rejection, and its agreement row and planted fault were
-read against what they can catch. The findings and what was done are listed
-below. The runs behind them are in doc/failures.rst (model's distortion 17
-dB below the transistors', model's 10 kHz rejection 17 dB above the
-transistors').
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 26 20 6
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
-     - now
-   * - MR1
-     - The model reads THD+N of 0.026 to 0.039% at 1 kHz and 10 mW, with
-       H3 near -81 dBc at tt, where the whole driver reads THD 0.085% at
-       tt with a flat odd series about 15 dB higher. At 2 kHz the model
-       read 0.036% and the driver 0.145% (largest step 10 ns).
-     - high
-     - Runs with one part ideal at a time found three missing mechanisms,
-       now in the model from block runs at the corner: the 17.4 ns lag of
-       the Rf chain (integrator_parts), each comparator edge's kick into
-       TRI (carrier_wave, both comparators switching) and the bridge node's
-       6.3 pF while both switches are open (bridge_switch at 6 mA).
-       carrier_wave loads TRI with the real comparators, which put Vpp 5%
-       above the old estimate. The transistors' tone run takes 2 ns steps.
-     - ``model_thd`` at four corners: -0.41 dB at tt, -1.59 dB at ff_hot.
-     - yes
-   * - MR2
-     - With 50 mV at 10 kHz on the supply the model reads 68.3 dB near tt,
-       where ``ripple_10k`` read 47.7 dB (tt) and 41.9 dB (ss_hot), so the
-       model's 217 Hz figure is not supported.
-     - medium
-     - ``ripple_10k`` reads half the difference of two runs with the ripple
-       in opposite phases, which takes out its floor (44.9 dB at tt). The
-       model's two supply paths agree with the transistors' pin by pin
-       within 2% (PVDD) and 6% (VDD), but the transistors' residue is a
-       10% difference of the two, which three attempts did not model. The
-       model reads 60.6 to 64.9 dB and the transistors 44.9 (tt) to
-       73.6 dB (ff_hot).
-     - ``model_ripple`` (pending).
-     - no
-   * - MR3
-     - ``model_match`` compares the load at 0.25 V DC, which the loop sets
-       by Rf/Rin and the DCR divider, so no model error moves it.
-     - medium
-     - The locked row stays. ``model_thd`` compares a figure that each of
-       the model's mechanisms moves: at tt the model's THD at 2 kHz falls
-       from 0.110% to 0.088% without the kick and to 0.066% without the
-       feedback lag, about 2 and 4 dB against the row's 2 dB.
-     - ``model_thd``; ``model_ripple`` (pending).
-     - yes
-   * - MR4
-     - The planted VCM fault moves no figure of the model; only the
-       transistor side moves.
-     - medium
-     - A second fault, comparator_input_decimal, enters the comparator's
-       input pair at ten times its width. carrier_wave reads a kick of
-       3.4 mV for 0.56 mV at tt, and the model's THD+N at 1 kHz reads 5.6%
-       at ff_hot. The VCM fault stays as it is.
-     - ``[[fault]]`` comparator_input_decimal against ``thd_n``.
      - yes

@@ -658,7 +658,14 @@ Block runs dearer for the model's new figures
    took 838 to 1414 s a corner on the working tree, 600 to 1134 s of it the
    transistors' tone run at 2 ns steps, with four to six other runs on the
    machine; at 5 ns that run read 1.2 dB low at ff_hot (0.105% against
-   0.120%), so the step stays. Not fixed; it is the cost of the check.
+   0.120%), so the step stays. In the clean-clone CI run of b43b287 the
+   bench started 913 s into the spec check, after every row of the limits
+   file, took 715 to 1004 s and ended the check at 1930 s (CI 2137 s). The
+   tone run now starts as soon as the input level is known, beside the
+   block runs, the model and the ripple pair, so the bench takes as long as
+   its tone run; that was not timed side by side. In the run of 6a4f882, on
+   a machine whose duty-code counting runs took 1.24 to 1.44 times as long,
+   the bench took 724 to 997 s and CI 2265 s. ``ci_time`` stays open.
 
 Duty-code cases past their time-out
    On the machine of these runs a duty-code settle run took 1136 s (tt, 0 V)
