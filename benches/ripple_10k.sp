@@ -14,9 +14,9 @@ VSUP vsrc 0 sin({vsupply} 0.05 10k)
 
 * 95 periods of 2.2222 us; the last 100 us hold one ripple cycle. The
 * window starts 111 us in because the load settles from the written state
-* for about 40 us. What is left of that settling in the window (0.1 to
-* 0.4 mV at 10 kHz with no ripple at all) is the same in both runs, so the
-* second run, with the ripple inverted, takes it out of the difference.
+* for about 40 us. What is left of that settling in the window (0.04 to
+* 0.10 mV at 10 kHz) is the same in both runs, so the second run, with the
+* ripple inverted, takes it out of the difference.
 .control
 save v(vsrc) v(loadp) v(loadn)
 set wr_singlescale

@@ -165,10 +165,12 @@ CI run of e9b691c, SIGNOFF PASS).
 
 ``supply_ripple_10k`` reads one 10 kHz cycle of the load in two runs with the
 ripple in opposite phases, and takes half their difference. What both runs
-share, about 0.1 mV at 10 kHz of the load's settling from the written
+share, 0.04 to 0.10 mV at 10 kHz of the load's settling from the written
 state, drops out; a single run read between 42.6 and 53.2 dB at tt in
 earlier CI runs for that reason (doc/failures.rst, whole-loop benches on the
-default solver).
+default solver). At ff_hot the ripple's own part (0.010 mV) lies ten times
+under the shared part, so its 73.6 dB rests wholly on the difference and
+on the two runs' solver steps.
 
 In the netlist column, schematic means that the blocks other than the OTA
 were simulated from their schematics, with the OTA extracted wherever the
