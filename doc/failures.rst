@@ -619,7 +619,13 @@ Model's distortion 17 dB below the transistors'
    from a block run at the corner (integrator_parts, carrier_wave with both
    comparators switching, bridge_switch at 6 mA), and carrier_wave loads
    TRI with the real comparators and the wire estimate. The model then
-   read 0.110% at tt. The transistors' tone run takes 2 ns steps.
+   read 0.110% at tt. The transistors' tone run takes 2 ns steps. The
+   model's series stays flatter than the transistors': at tt it reads H3
+   -64.5, H5 -64.6, H7 -65.4 and H9 -66.5 dBc against -61.8, -63.7, -67.3
+   and -71.8 at 2 ns, so the THD agrees while H3 is 2.7 dB under and H9
+   5.3 dB over. The runs with the OTA, the supply network or VOP and VON
+   made ideal moved H5, H7 or H9 by 1 to 8.5 dB and H3 by under 1 dB;
+   those paths are not in the model.
 
 Model's 10 kHz rejection 17 dB above the transistors'
    With 50 mV at 10 kHz on the supply at 0.25 V input, the model read
@@ -665,7 +671,10 @@ Block runs dearer for the model's new figures
    block runs, the model and the ripple pair, so the bench takes as long as
    its tone run; that was not timed side by side. In the run of 6a4f882, on
    a machine whose duty-code counting runs took 1.24 to 1.44 times as long,
-   the bench took 724 to 997 s and CI 2265 s. ``ci_time`` stays open.
+   the bench took 724 to 997 s and CI 2265 s. In the run of d751ee1, with
+   counting runs of 210 to 445 s (220 to 418 s in that of b43b287), the
+   bench started 865 s in, took 603 to 868 s, and CI 1928 s. ``ci_time``
+   stays open.
 
 Duty-code cases past their time-out
    On the machine of these runs a duty-code settle run took 1136 s (tt, 0 V)
