@@ -33,11 +33,6 @@ def phasor(time, values, frequency, start, stop, step=5e-9):
     return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def amplitude(time, values, frequency, start, stop, step=5e-9):
-    """Peak amplitude of the tone over a window of whole cycles."""
-    return abs(phasor(time, values, frequency, start, stop, step))
-
-
 def run_phasors(path, frequency, cycles):
     """Source and load phasors over the last cycles of one run."""
     table = read_table(path, ("v_source", "v_load"))

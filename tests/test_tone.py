@@ -16,7 +16,7 @@ def uneven_time(stop, count=40001, seed=3):
 def test_known_amplitude_beside_switching_ripple():
     time = uneven_time(200e-6)
     values = 0.727 + 2e-3 * np.sin(2 * np.pi * 10e3 * time + 0.4) + 5e-3 * np.sin(2 * np.pi * 450e3 * time)
-    assert tone.amplitude(time, values, 10e3, 0, 200e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert abs(tone.phasor(time, values, 10e3, 0, 200e-6)) == pytest.approx(2e-3, rel=1e-3)
 
 
 def write_pair(folder, time, load, inverted_load, source_peak=0.05):
@@ -51,7 +51,7 @@ def test_ripple_that_follows_the_source_reads_the_same_either_way(tmp_path):
 def test_partial_cycles_fail():
     time = np.linspace(0, 150e-6, 1001)
     with pytest.raises(WaveformError, match="whole number"):
-        tone.amplitude(time, np.sin(2 * np.pi * 10e3 * time), 10e3, 0, 150e-6)
+        tone.phasor(time, np.sin(2 * np.pi * 10e3 * time), 10e3, 0, 150e-6)
 
 
 def test_short_garbled_or_missing_table_fails(tmp_path):

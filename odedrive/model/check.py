@@ -61,7 +61,7 @@ def main(environ):
     figures = {"integrator_parts": bench.block_run("integrator_parts", setup)}
 
     with ThreadPoolExecutor(max_workers=1) as pool:
-        tone = pool.submit(transistor_thd, setup, tone_peak(figures["integrator_parts"]))
+        tone_run = pool.submit(transistor_thd, setup, tone_peak(figures["integrator_parts"]))
         figures.update({name: bench.block_run(name, setup) for name in bench.BLOCKS if name not in figures})
         params = fit.parameters(figures, setup["vdd"])
         bench.print_fit(params)
@@ -74,7 +74,7 @@ def main(environ):
 
         # transistors
         transistor_rejection_db = transistor_rejection(setup)
-        transistor_thd_pct = tone.result()
+        transistor_thd_pct = tone_run.result()
 
     print(f"thd_transistor_pct = {transistor_thd_pct:.5g}")
     print(f"rejection_transistor_db = {transistor_rejection_db:.4g}")

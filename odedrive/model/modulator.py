@@ -103,6 +103,7 @@ def simulate(params, periods, vbridge=0.0, steps=STEPS, crossings=None):
     step = params.period / steps
     modes = propagators(params, step)
     rows = comparator_rows()
+    clamps = [clamp_rows(params, half) for half in (0, 1)]
 
     state = start_state(params, vbridge)
     pwm = [bool(row @ state > 0) for row in rows]
@@ -135,7 +136,7 @@ def simulate(params, periods, vbridge=0.0, steps=STEPS, crossings=None):
             for half in (0, 1):
                 if bridge[half] != OPEN:
                     continue
-                for row, clamp in zip(*clamp_rows(params, half)):
+                for row, clamp in zip(*clamps[half]):
                     above = row @ state > 0
                     if (row @ following > 0) != above:
                         at = crossing(mode.probe(state, row), until - time, above)

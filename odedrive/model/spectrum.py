@@ -68,8 +68,8 @@ def harmonics(record, rate, frequency, band=BAND):
     The record holds whole cycles on a uniform grid, so each harmonic sits on
     a bin of the unwindowed transform.
     """
-    cycles = whole_cycles(np.asarray(record), rate, frequency, least=1)
     record = np.asarray(record, dtype=float)
+    cycles = whole_cycles(record, rate, frequency, least=1)
     if record.ndim != 1 or not np.all(np.isfinite(record)):
         raise SpectrumError("record is not one-dimensional or not finite")
     count = int(band[1] // frequency)
