@@ -212,10 +212,11 @@ and 10 mW, one cycle after 100 us, the model's THD over the whole driver's
 model's rejection of 10 kHz supply ripple less that of ``ripple_10k``'s pair
 of runs is the ``model_ripple`` row. The model's supply paths are the
 carrier's amplitude, which follows VDD, and the bridge's rail. The two
-nearly cancel, and the transistors' residue (44.9 dB at tt, 73.6 dB at
-ff_hot in the clean-clone CI run of 6a4f882) comes from a difference of the
-two paths' sizes that the model does not have, so the model reads 60.6 to
-64.9 dB and ``model_ripple`` stands in signoff/pending. Its 217 Hz rejection is that of the modelled
+nearly cancel, and the transistors' residue (schematic blocks with the
+extracted OTA, 44.9 dB at tt and 73.6 dB at ff_hot in the clean-clone CI
+run of 6a4f882) comes from a difference of the two paths' sizes that the
+model does not have, so the model reads 60.6 to 64.9 dB in the same run and
+``model_ripple`` stands in signoff/pending. Its 217 Hz rejection is that of the modelled
 paths alone.
 
 6. Typical curves

@@ -627,6 +627,26 @@ Model's distortion 17 dB below the transistors'
    made ideal moved H5, H7 or H9 by 1 to 8.5 dB and H3 by under 1 dB;
    those paths are not in the model.
 
+Kick read from a window of the bench's choosing
+   The TRI step across a comparator edge is not a step: the input pair's
+   charge moves over the whole span in which the pair steers. In the
+   carrier_wave pair of passes at tt it read 0.43 / -0.36 mV over 20 ns
+   before to 40 ns after the crossing, 0.56 / -0.56 mV over -40 to +60 ns
+   and 0.69 / -0.90 mV over -80 to +120 ns. Cause: the model applies the
+   kick as a step at the comparator's output edge, so it needs one number.
+   Fix: the -40 to +60 ns window, which holds the output edge at every
+   corner; with it the model's THD came within 1.6 dB of the transistors'.
+   The window is a choice, not a measurement of the step.
+
+Planted comparator fault on one device stopped the model bench
+   The first form of the fault widened only MN2, the carrier-side input
+   device, to W=200. The pair's offset then kept comparator_delay's output
+   from switching back in its run ("measure out_up ... out of interval"),
+   so the model bench stopped, which signoff counts as an error and not as
+   a failed row. Fix: both input devices are widened, as a slip copied from
+   one to the other; the comparator still switches (13 and 19 ns at tt)
+   and thd_n reads 5.6% at ff_hot.
+
 Model's 10 kHz rejection 17 dB above the transistors'
    With 50 mV at 10 kHz on the supply at 0.25 V input, the model read
    69.6 dB and the whole driver 44.9 dB at tt (half the difference of two
@@ -650,7 +670,15 @@ Model's 10 kHz rejection 17 dB above the transistors'
 
    With ideal comparators the VDD path read 0.0470 and the PVDD path
    0.0536; with an ideal OTA 0.0457 and 0.0558. The mechanism that sets
-   the paths' difference is not found. ``model_ripple`` stays open.
+   the paths' difference is not found. ``model_ripple`` stays open, and no
+   further variant of the differential model is tried. It misses because
+   the model has no common mode: the OTA's CMFB and the servo are taken as
+   ideal, while the PVDD path moves by 6 to 11% when only the OTA or the
+   comparators are made ideal, so the residue most likely passes through
+   the bridge's common mode at VG and the extracted OTA's conversion of it
+   into a differential error. Closing the row needs the plan's model to
+   carry the bridge and OTA common modes, the servo and a block run of the
+   OTA's common-to-differential gain at 10 kHz.
 
 Bench time
 ----------

@@ -34,7 +34,7 @@ leaf cell under `cells/`; `spice/odedrive.spice` wires them.
 
 The table gives each row of the specification's limits and the driver's own
 rows as measured by `signoff run signoff/odedrive.toml` in the clean-clone
-CI run of commit d751ee1, at the four corners of the limits file (tt 1.8 V
+CI run of commit eda45fe, at the four corners of the limits file (tt 1.8 V
 27 C; ss_cold 1.62 V -20 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C). In
 every whole-driver bench the OTA is its extracted layout and the other
 blocks are schematics; signoff marks the figure by the cells it judges, so
@@ -94,7 +94,8 @@ The model rows come from a fit of block runs at each corner. The
 `model_check` bench holds that model to the whole driver on transistors:
 `model_thd` compares the THD of a 2 kHz tone at 10 mW, and `model_ripple`
 the rejection of 10 kHz supply ripple. The model's THD came within 1.6 dB of
-the transistors' at every corner once it had the Rf chain's lag, the
+the transistors' (schematic blocks, extracted OTA) at every corner in the
+run of the table once it had the Rf chain's lag, the
 comparators' kick into the carrier and the bridge node's capacitance
 (doc/failures.rst, model's distortion 17 dB below the transistors').
 
@@ -206,18 +207,18 @@ extracted OTA.
 
 `.ci/run` installs what it needs, builds the netlists, the OTA layout and the
 co-simulation library from source, runs `make test` and then `signoff run` on
-every configuration in `signoff/`. The clean-clone CI run of d751ee1, with
-an empty HOME, took 1928 s (32.1 minutes, against the 30-minute aim) on the
+every configuration in `signoff/`. The clean-clone CI run of eda45fe, with
+an empty HOME, took 1913 s (31.9 minutes, against the 30-minute aim) on the
 8 cores of this machine and exited 0. pytest passed 276 tests; the driver's
-spec check took 1737 s and its four planted faults 159 s; the driver's
+spec check took 1697 s and its four planted faults 184 s; the driver's
 configuration ended SIGNOFF OPEN, with only the rows of `signoff/pending`
 failing, and the OTA's SIGNOFF PASS. Every figure of the table equals that
-run's. The own rows' benches start after every row of the limits file, 865 s
+run's. The own rows' benches start after every row of the limits file, 806 s
 into the spec check, and `model_check`, whose transistor tone run at 2 ns
-steps took 603 to 868 s a corner, ends it. In the run of b43b287, where
+steps took 623 to 887 s a corner, ends it. In the run of b43b287, where
 `model_check` ran its tone run after its other runs instead of beside them,
-CI took 2137 s, with duty-code counting runs of 220 to 418 s against 210 to
-445 s here. A duty-code case took 7 to 12 minutes. `ci_time` stands in
+CI took 2137 s, with duty-code counting runs of 220 to 418 s against 198 to
+419 s here. A duty-code case took 6 to 11 minutes. `ci_time` stands in
 `signoff/pending`.
 The driver's configuration gives the duty-code bench 75 minutes and doubles
 every time-out (doc/failures.rst, bench time).
