@@ -365,7 +365,10 @@ The input is driven differentially at a 0.6 V common mode. Each input sees
 
 The three cases below were each run once at tt (1.8 V, 27 C) with
 schematic blocks and the extracted OTA, by the benches of
-``benches/behaviour.toml``:
+``benches/behaviour.toml``. The supply-step row is from a run of commit
+a7cdf16. The overload and clock-loss rows are from the runs made when the
+benches were added, before the PI common-mode servo; they were not repeated
+on the current design.
 
 ``signoff sim benches/behaviour.toml supply_step overload clock_loss --corner tt``
 
@@ -382,7 +385,7 @@ within 1% of the level before the event.
      - tt
    * - supply step, 1.8 to 1.98 V in 1 us and back, 0.25 V input
      - largest departure of the load voltage, up / down
-     - 3.9 / 3.6 mV, never outside 1%
+     - 4.1 / 5.5 mV, never outside 1%
    * - overload, input 0.25 to 0.75 V (1.5 times full scale) for 60 us
      - load voltage while overloaded
      - 1.689 V
@@ -399,15 +402,16 @@ within 1% of the level before the event.
      - bridge edges in the last 20 us, OUTP / OUTN
      - 111 / 0
 
-A supply step moves the load voltage by less than 4 mV, because the
+A supply step keeps the load voltage within 1% of its level, because the
 carrier's amplitude tracks the supply. Under overload the output clips at
 1.69 V, and the loop needs about 62 us to return once the input is back in
 range; the cause of that time was not examined. When the clock stops low the carrier runs into the rail
 (TRI at 1.74 V). Half B then holds its state and half A oscillates through
 its comparator's delay at about 2.8 MHz, so the loop still regulates the load
 voltage, at a higher switching loss. No DC beyond the regulated level
-reaches the receiver. The clock-loss run took 813 s, the other two 165 and
-211 s.
+reaches the receiver. The first clock-loss run took 813 s and the first
+runs of the other two 165 and 211 s; the supply-step run of a7cdf16 took
+95 s.
 
 10. OTA layout
 --------------
