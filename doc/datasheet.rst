@@ -363,12 +363,11 @@ The input is driven differentially at a 0.6 V common mode. Each input sees
 9. Behaviour at clock loss, overload and supply steps
 ------------------------------------------------------
 
-The three cases below were each run once at tt (1.8 V, 27 C) with
-schematic blocks and the extracted OTA, by the benches of
-``benches/behaviour.toml``. The supply-step row is from a run of commit
-a7cdf16. The overload and clock-loss rows are from the runs made when the
-benches were added, before the PI common-mode servo; they were not repeated
-on the current design.
+The three cases below were run at tt (1.8 V, 27 C) with schematic blocks
+and the extracted OTA, by the benches of ``benches/behaviour.toml``. The
+supply-step row is from a run of commit a7cdf16. The overload and clock-loss
+rows are from the runs made when the benches were added, before the PI
+common-mode servo; they were not repeated on the current design.
 
 ``signoff sim benches/behaviour.toml supply_step overload clock_loss --corner tt``
 
@@ -409,9 +408,8 @@ range; the cause of that time was not examined. When the clock stops low the car
 (TRI at 1.74 V). Half B then holds its state and half A oscillates through
 its comparator's delay at about 2.8 MHz, so the loop still regulates the load
 voltage, at a higher switching loss. No DC beyond the regulated level
-reaches the receiver. The first clock-loss run took 813 s and the first
-runs of the other two 165 and 211 s; the supply-step run of a7cdf16 took
-95 s.
+reaches the receiver. The supply-step run took 95 s and the clock-loss run
+813 s.
 
 10. OTA layout
 --------------
